@@ -1,0 +1,49 @@
+# Cochlear analysis channel build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ptat_ref bias_mirrors pd_switch gms_split cab_integrator pair_scaler \
+         out_stage env_rectifier env_lpf q_control
+SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test pytest signoff pending clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# netlist each leaf cell as a subcircuit
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $<
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+# compile the wake sequencer for d_cosim and its testbench
+rtl: build/wake_sequencer.vvp
+
+build/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

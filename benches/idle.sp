@@ -1,0 +1,17 @@
+Quiescent power after wake-up, no input
+.param vdda_start=0 ramp=20u en_start={vddd} en_on=1 clamp_off=2m mute_off=2m
+.param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.include $ROOT/benches/fixture.spice
+
+.control
+set num_threads=1
+save i(vdda) i(vddd)
+tran 2u 8m 0 20u
+meas tran idda avg i(vdda) from=6m to=8m
+meas tran iddd avg i(vddd) from=6m to=8m
+let power_uw = -1e6 * {vdd} * idda
+let digital_na = -1e9 * iddd
+echo "power_uw = $&power_uw"
+echo "idd_digital_na = $&digital_na"
+.endc
+.end

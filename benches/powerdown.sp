@@ -1,0 +1,16 @@
+Analog supply current in power-down
+.param vdda_start={vdd} ramp=1u en_start=0 en_on=1 clamp_off=1 mute_off=1
+.param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.include $ROOT/benches/fixture.spice
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) v(xdut.VDDI)
+tran 5u 2m 0 20u
+meas tran idda avg i(vdda) from=1.5m to=2m
+meas tran vddi avg v(xdut.VDDI) from=1.5m to=2m
+let idd_na = -1e9 * idda
+echo "idd_na = $&idd_na"
+echo "vddi_v = $&vddi"
+.endc
+.end

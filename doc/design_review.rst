@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+requirements and the plan. Each finding below is a case that failed in the plan as
+first written. The fix is now part of the design, and the last column names the bench
+or test that shows it. A bench named there but not yet passing is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A class-A half with a small fixed loss settles at I0/I_loss times its input, which puts
+       each half at tens of microamps at the 1 uA tone and makes the filter draw 4 uA at rest.
+     - high
+     - Every integrator half has a unit loss, and the damping is formed in the differential
+       input, so a half idles at I_B and carries only its own signal.
+     - ``filt_biquad`` (state halves at 1 uA, Q-min and 100 pA, Q-max), ``idle``
+   * - R2
+     - The zero current used as a loss lowers the bandpass biquad's Q to 4.5 and Q = I0/IQ
+       does not hold.
+     - medium
+     - All four biquads share one pole pair and the zero is added at the bandpass output as
+       x1 + (IZ/I0) x2.
+     - ``filt_biquad`` (Q at IQ = I0/8 and I0), ``ac_qmax``
+   * - R3
+     - With beta = 1/2 the Q law compresses 40 dB of input into 23.5 dB of output, a ratio
+       of 1.7.
+     - high
+     - beta = 1 (two diodes in series on each side of the I-to-V stage) and K = 4 at the
+       1 uA tone.
+     - ``agc_law``, ``compression``, ``channel``, ``agc_step``
+   * - R4
+     - The channel's own output noise at Q-max rectifies to more than the threshold, so a
+       real channel would idle near Q = 4.
+     - high
+     - The threshold current is set above the rectified output noise at Q-max.
+     - ``noise_qmax`` prints the output noise; the idle-Q calculation belongs to the model,
+       which is not built yet
+   * - R5
+     - An EN low pulse between clock edges, or EN toggled with the clock stopped, restarts
+       the analog part with no clamp and no mute.
+     - high
+     - EN, RST_N and VDDA_OK clear the sequencer asynchronously; only the release is
+       synchronised and counted.
+     - ``logic`` (Icarus cases for both)
+   * - R6
+     - A VDDA ramp with EN held high gets no clamp, so the envelope starts anywhere.
+     - high
+     - The bias core gives VDDA_OK once the reference runs, read through a VDDD inverter,
+       and VDDA_OK joins the asynchronous clear.
+     - ``wake_supply``, ``startup``, ``logic``
+   * - R7
+     - At ss_cold the Q-max ring-down takes 2.9 ms per time constant, so a 256-period count
+       releases MUTE near the ring's peak.
+     - medium
+     - The count is 1024 periods (31 ms), an RTL parameter.
+     - ``channel`` prints the ring at release
+   * - R8
+     - The clamp switch's off-current at ff_hot is comparable to the envelope lowpass's
+       charging current, so the 1 uA tone would not reach Q-min.
+     - medium
+     - C_env of at least 20 pF and a clamp whose ff_hot leakage is shown against the
+       charging current.
+     - ``agc_clamp``
+   * - R9
+     - The centre-frequency budget added random terms linearly and left out the reference
+       mirror and the gate capacitance of the state nodes.
+     - medium
+     - Random terms by root-sum-square, gate capacitance limited to 5% of C, typical target
+       1060 Hz.
+     - ``ac_qmax`` at every corner and over 16 mismatch samples
+   * - R10
+     - A clocked whole-channel run of 57 ms would alone take 30 to 44 minutes.
+     - medium
+     - Analog-only benches have no clock; the channel bench stops its clock once READY is
+       high.
+     - The README's table of deck times from the CI run
+   * - R11
+     - A bias line settles no faster than its slaves' own C_gate nVT/I, and the bias-core
+       budget missed two reference branches.
+     - medium
+     - Every slave is sized for at most 100 us and the bias core's budget is 0.4 uA.
+     - ``bias_wake``, ``wake_enable``, ``wake_supply``, ``idle``
+
+A second reading of the plan raised four more cases. They are entered here once
+simulated.

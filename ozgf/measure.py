@@ -1,0 +1,220 @@
+"""Measurements on simulated waveforms"""
+import numpy as np
+
+from .rawfile import MeasurementError
+
+
+def whole_periods(time, signal, frequency, periods, samples_per_period=256):
+    """Resample the last whole periods of a waveform onto a uniform grid."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal differ in length or are empty")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+
+    span = periods / frequency
+    start = time[-1] - span
+    if start < time[0]:
+        raise MeasurementError(
+            f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
+    count = periods * samples_per_period
+    grid = start + np.arange(count) * span / count
+    return np.interp(grid, time, signal)
+
+
+def harmonics(time, signal, frequency, periods, count=9):
+    """Amplitudes of the fundamental and harmonics 2..count over whole periods."""
+    uniform = whole_periods(time, signal, frequency, periods)
+    spectrum = np.fft.rfft(uniform - uniform.mean()) * 2 / uniform.size
+    bins = periods * np.arange(1, count + 1)
+    if bins[-1] >= spectrum.size:
+        raise MeasurementError("too few samples for the harmonics asked")
+    return np.abs(spectrum[bins])
+
+
+def thd_percent(time, signal, frequency, periods, count=9):
+    """Total harmonic distortion in percent, with the harmonic amplitudes."""
+    amplitudes = harmonics(time, signal, frequency, periods, count)
+    fundamental = amplitudes[0]
+    if fundamental <= 0:
+        raise MeasurementError("no fundamental in the signal")
+    thd = 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental
+    return thd, amplitudes
+
+
+def tone_amplitude(time, signal, frequency, periods):
+    """Peak amplitude of the component at frequency, over whole periods."""
+    return harmonics(time, signal, frequency, periods, count=1)[0]
+
+
+def band_rms(frequency, density, low, high):
+    """RMS of a spectral density (unit per root hertz) integrated from low to high."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.abs(np.asarray(density))
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("frequency and density differ in length or are empty")
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasurementError(
+            f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low} to {high} Hz")
+
+    inside = (frequency >= low) & (frequency <= high)
+    band = np.concatenate(([low], frequency[inside], [high]))
+    power = np.interp(band, frequency, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, band)))
+
+
+def input_noise(frequency, output_density, input_density, low, high):
+    """Output noise in the band over the peak gain, and that peak gain.
+
+    The gain at each point is the ratio of the output to the input-referred
+    density that .noise gives, so one sweep yields both.
+    """
+    output_density = np.abs(np.asarray(output_density))
+    input_density = np.abs(np.asarray(input_density))
+    if np.any(input_density <= 0):
+        raise MeasurementError("input-referred density has zero points")
+    gain = output_density / input_density
+    peak = float(gain.max())
+    return band_rms(frequency, output_density, low, high) / peak, peak
+
+
+def settle_time(time, signal, start, tolerance=0.02):
+    """Time after start from which the signal stays within tolerance of its final value."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    after = time >= start
+    if after.sum() < 2:
+        raise MeasurementError("no samples after the start time")
+
+    final = signal[-1]
+    if final == 0:
+        raise MeasurementError("final value is zero, so a relative band is undefined")
+    outside = after & (np.abs(signal - final) > tolerance * abs(final))
+    if not outside.any():
+        return 0.0
+    last = time[np.nonzero(outside)[0][-1]]
+    record = time[-1] - start
+    if last - start > 0.8 * record:
+        raise MeasurementError(
+            f"still moving at {last - start:.4g} s of a {record:.4g} s record: too short to decide")
+    return float(last - start)
+
+
+def worst(figures):
+    """The name and value of the largest figure."""
+    if not figures:
+        raise MeasurementError("nothing to choose from")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def overshoot_percent(time, signal, step_time, settle_fraction=0.1):
+    """Overshoot beyond the final change after a step, in percent of that change."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = signal[time < step_time]
+    if before.size == 0:
+        raise MeasurementError("no samples before the step")
+    initial = before[-1]
+
+    tail = time >= time[-1] - settle_fraction * (time[-1] - step_time)
+    final = signal[tail].mean()
+    change = final - initial
+    if change == 0:
+        raise MeasurementError("the step changed nothing")
+    excursion = (signal[time >= step_time] - final) * np.sign(change)
+    return float(100 * max(excursion.max(), 0.0) / abs(change))
+
+
+def compression_ratio(input_low, input_high, output_low, output_high):
+    """Input level change over output level change, both in dB."""
+    for value in (input_low, input_high, output_low, output_high):
+        if not value > 0:
+            raise MeasurementError("levels must be positive")
+    output_change = 20 * np.log10(output_high / output_low)
+    if output_change <= 0:
+        raise MeasurementError("the output did not grow with the input")
+    return float(20 * np.log10(input_high / input_low) / output_change)
+
+
+def drift_percent(time, signal, start):
+    """Largest departure from the mean after start, in percent of the mean."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    window = signal[time >= start]
+    if window.size < 2:
+        raise MeasurementError("no samples after the start time")
+    mean = window.mean()
+    if mean == 0:
+        raise MeasurementError("mean is zero")
+    return float(100 * np.max(np.abs(window - mean)) / abs(mean))
+
+
+def resonance(frequency, response):
+    """Peak frequency (parabola through the largest point on a log axis), peak magnitude and -3 dB width."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.shape != magnitude.shape or frequency.size < 3:
+        raise MeasurementError("frequency and response differ in length or are too short")
+    index = int(np.argmax(magnitude))
+    if index in (0, magnitude.size - 1):
+        raise MeasurementError("the peak lies at the edge of the sweep")
+
+    axis = np.log(frequency[index - 1:index + 2])
+    level = np.log(magnitude[index - 1:index + 2])
+    curve = np.polyfit(axis, level, 2)
+    if curve[0] >= 0:
+        peak_frequency, peak = frequency[index], magnitude[index]
+    else:
+        vertex = -curve[1] / (2 * curve[0])
+        peak_frequency, peak = float(np.exp(vertex)), float(np.exp(np.polyval(curve, vertex)))
+
+    half = peak / np.sqrt(2)
+    below = np.nonzero(magnitude[:index] < half)[0]
+    above = np.nonzero(magnitude[index:] < half)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasurementError("the sweep does not reach -3 dB on both sides")
+    low_index, high_index = below[-1], index + above[0]
+    low = np.interp(half, magnitude[low_index:low_index + 2], frequency[low_index:low_index + 2])
+    high = np.interp(half, magnitude[high_index - 1:high_index + 1][::-1],
+                     frequency[high_index - 1:high_index + 1][::-1])
+    return peak_frequency, peak, float(high - low)
+
+
+def ring_quality(time, signal, start, stop, order=0):
+    """Quality factor of a decaying ring from its peaks between start and stop.
+
+    The peaks of |signal| are fitted by ln p = a + order ln t - sigma t, and the
+    ring frequency comes from the zero crossings, so Q = w0 / (2 sigma) with
+    w0 the undamped frequency. A ring that grows gives sigma <= 0.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    window = (time >= start) & (time <= stop)
+    t, y = time[window], signal[window]
+    if t.size < 10:
+        raise MeasurementError("too few samples in the ring window")
+    y = y - np.median(y)
+
+    crossings = t[:-1][(y[:-1] < 0) & (y[1:] >= 0)]
+    if crossings.size < 4:
+        raise MeasurementError("fewer than four cycles in the ring window")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+    peaks_time, peaks = [], []
+    for left, right in zip(crossings[:-1], crossings[1:]):
+        cycle = (t >= left) & (t < right)
+        k = np.argmax(np.abs(y[cycle]))
+        peaks_time.append(t[cycle][k])
+        peaks.append(abs(y[cycle][k]))
+    peaks_time, peaks = np.array(peaks_time), np.array(peaks)
+    if np.any(peaks <= 0):
+        raise MeasurementError("a ring cycle has no amplitude")
+
+    level = np.log(peaks) - order * np.log(peaks_time)
+    slope = np.polyfit(peaks_time, level, 1)[0]
+    sigma = -slope
+    damped = 2 * np.pi * frequency
+    undamped = np.sqrt(damped ** 2 + sigma ** 2)
+    return (float(undamped / (2 * sigma)) if sigma > 0 else float("inf")), float(frequency), float(sigma)

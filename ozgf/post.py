@@ -1,0 +1,159 @@
+"""Figures from bench raw files, printed as name = value"""
+import argparse
+import sys
+
+import numpy as np
+
+from . import measure
+from .rawfile import MeasurementError, load
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def thd(args):
+    vectors = load(args.raw, ["time", args.signal])
+    value, amplitudes = measure.thd_percent(
+        vectors["time"], vectors[args.signal], args.frequency, args.periods)
+    report(args.name, value)
+    report("fundamental_na", amplitudes[0] * args.scale)
+    for order, amplitude in enumerate(amplitudes[1:4], start=2):
+        report(f"harmonic{order}_pct", 100 * amplitude / amplitudes[0])
+
+
+def noise(args):
+    vectors = load(args.raw, ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    frequency = np.real(vectors["frequency"])
+    value, peak = measure.input_noise(
+        frequency, vectors["onoise_spectrum"], vectors["inoise_spectrum"], args.low, args.high)
+    report(args.name, value * 1e12)
+    report("peak_gain_db", 20 * np.log10(peak / args.transresistance))
+
+
+def settle(args):
+    vectors = load(args.raw, ["time"] + args.signals)
+    times = {name: measure.settle_time(vectors["time"], vectors[name], args.start, args.tolerance)
+             for name in args.signals}
+    for name, value in times.items():
+        report(f"settle_{safe(name)}_ms", 1e3 * value)
+    worst_name, worst_value = measure.worst(times)
+    print(f"slowest line: {worst_name}", flush=True)
+    report(args.name, 1e3 * worst_value)
+
+
+def overshoot(args):
+    vectors = load(args.raw, ["time", args.signal])
+    report(args.name, measure.overshoot_percent(vectors["time"], vectors[args.signal], args.step))
+
+
+def compression(args):
+    amplitudes = []
+    for raw in (args.raw_low, args.raw_high):
+        vectors = load(raw, ["time", args.signal])
+        amplitudes.append(measure.tone_amplitude(
+            vectors["time"], vectors[args.signal], args.frequency, args.periods))
+    report("out_low_na", amplitudes[0] * 1e9)
+    report("out_high_na", amplitudes[1] * 1e9)
+    report(args.name, measure.compression_ratio(args.low, args.high, *amplitudes))
+
+
+def peak(args):
+    vectors = load(args.raw, ["frequency", args.signal])
+    frequency = np.real(vectors["frequency"])
+    peak_frequency, magnitude, width = measure.resonance(frequency, vectors[args.signal])
+    report("peak_gain_db", 20 * np.log10(magnitude * args.scale))
+    report("bandwidth_hz", width)
+    report(args.name, peak_frequency)
+
+
+def ring(args):
+    vectors = load(args.raw, ["time", args.signal])
+    quality, frequency, sigma = measure.ring_quality(
+        vectors["time"], vectors[args.signal], args.start, args.stop, args.order)
+    report("ring_hz", frequency)
+    report("ring_decay_per_s", sigma)
+    if sigma <= 0:
+        print("the ring grows", flush=True)
+        quality = 1e9
+    report(args.name, quality)
+
+
+def safe(name):
+    return "".join(character if character.isalnum() else "_" for character in name).strip("_")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ozgf.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("thd")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--scale", type=float, default=1e9)
+    command.add_argument("--name", default="thd_pct")
+    command.set_defaults(run=thd)
+
+    command = commands.add_parser("noise")
+    command.add_argument("raw")
+    command.add_argument("--low", type=float, default=100.0)
+    command.add_argument("--high", type=float, default=10e3)
+    command.add_argument("--transresistance", type=float, default=1.0)
+    command.add_argument("--name", default="in_rms_pa")
+    command.set_defaults(run=noise)
+
+    command = commands.add_parser("settle")
+    command.add_argument("raw")
+    command.add_argument("signals", nargs="+")
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--tolerance", type=float, default=0.02)
+    command.add_argument("--name", default="settle_ms")
+    command.set_defaults(run=settle)
+
+    command = commands.add_parser("overshoot")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--step", type=float, required=True)
+    command.add_argument("--name", default="overshoot_pct")
+    command.set_defaults(run=overshoot)
+
+    command = commands.add_parser("compression")
+    command.add_argument("raw_low")
+    command.add_argument("raw_high")
+    command.add_argument("signal")
+    command.add_argument("--low", type=float, required=True)
+    command.add_argument("--high", type=float, required=True)
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--name", default="ratio")
+    command.set_defaults(run=compression)
+
+    command = commands.add_parser("peak")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--scale", type=float, default=1.0)
+    command.add_argument("--name", default="cf_hz")
+    command.set_defaults(run=peak)
+
+    command = commands.add_parser("ring")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--order", type=int, default=0)
+    command.add_argument("--name", default="q")
+    command.set_defaults(run=ring)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

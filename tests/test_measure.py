@@ -1,0 +1,189 @@
+import numpy as np
+import pytest
+
+from ozgf import measure
+from ozgf.rawfile import MeasurementError
+
+F0 = 1097.0
+
+
+def tone(amplitudes, periods=12, points=4000, uneven=False):
+    time = np.linspace(0, periods / F0, points)
+    if uneven:
+        time = np.sort(np.concatenate(([0, periods / F0], time[1:-1] + 1e-7 * np.sin(7 * time[1:-1] * F0))))
+    signal = sum(a * np.sin(2 * np.pi * F0 * (k + 1) * time) for k, a in enumerate(amplitudes))
+    return time, signal + 0.2
+
+
+# THD
+def test_thd_known_harmonics():
+    time, signal = tone([1.0, 0.03, 0.04])
+    thd, amplitudes = measure.thd_percent(time, signal, F0, periods=10)
+    assert thd == pytest.approx(5.0, abs=0.01)
+    assert amplitudes[1] == pytest.approx(0.03, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_thd_swapped_order_is_seen():
+    time, signal = tone([1.0, 0.04, 0.03])
+    _, amplitudes = measure.thd_percent(time, signal, F0, periods=10)
+    assert amplitudes[1] == pytest.approx(0.04, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(0.03, rel=1e-3)
+
+
+def test_thd_amplitude_scale():
+    time, signal = tone([2.0, 0.0, 0.1])
+    thd, amplitudes = measure.thd_percent(time, signal, F0, periods=10)
+    assert amplitudes[0] == pytest.approx(2.0, rel=1e-3)
+    assert thd == pytest.approx(5.0, abs=0.01)
+
+
+def test_thd_uneven_time_steps():
+    time, signal = tone([1.0, 0.0, 0.05], uneven=True)
+    thd, _ = measure.thd_percent(time, signal, F0, periods=10)
+    assert thd == pytest.approx(5.0, abs=0.05)
+
+
+def test_thd_record_too_short():
+    time, signal = tone([1.0], periods=3)
+    with pytest.raises(MeasurementError):
+        measure.thd_percent(time, signal, F0, periods=10)
+
+
+def test_thd_backwards_time():
+    time, signal = tone([1.0])
+    with pytest.raises(MeasurementError):
+        measure.thd_percent(time[::-1], signal, F0, periods=5)
+
+
+# Noise
+def test_band_rms_flat_density():
+    frequency = np.logspace(1, 5, 200)
+    density = np.full_like(frequency, 1e-6)
+    assert measure.band_rms(frequency, density, 100, 10e3) == pytest.approx(1e-6 * np.sqrt(9900), rel=1e-9)
+
+
+def test_input_noise_over_peak_gain():
+    frequency = np.logspace(1, 5, 400)
+    gain = 1e6 / (1 + ((frequency - 1000) / 100) ** 2)
+    input_density = np.full_like(frequency, 2e-14)
+    output_density = input_density * gain
+    value, peak = measure.input_noise(frequency, output_density, input_density, 100, 10e3)
+    expected = measure.band_rms(frequency, output_density, 100, 10e3) / peak
+    assert value == pytest.approx(expected)
+    assert peak == pytest.approx(gain.max())
+
+
+def test_noise_band_not_covered():
+    frequency = np.logspace(2.5, 5, 50)
+    with pytest.raises(MeasurementError):
+        measure.band_rms(frequency, np.ones_like(frequency), 100, 10e3)
+
+
+# Settling
+def test_settle_rising_exponential():
+    time = np.linspace(0, 10e-3, 20001)
+    signal = 5e-9 * (1 - np.exp(-time / 1e-4))
+    assert measure.settle_time(time, signal, 0.0) == pytest.approx(1e-4 * np.log(50), rel=2e-3)
+
+
+def test_settle_falling_edge():
+    time = np.linspace(0, 10e-3, 20001)
+    signal = 5e-9 * (1 + np.exp(-time / 2e-4))
+    assert measure.settle_time(time, signal, 0.0) == pytest.approx(2e-4 * np.log(50), rel=2e-3)
+
+
+def test_settle_counts_from_start():
+    time = np.linspace(0, 10e-3, 20001)
+    signal = np.where(time < 1e-3, 0.0, 5e-9 * (1 - np.exp(-(time - 1e-3) / 1e-4)))
+    assert measure.settle_time(time, signal, 1e-3) == pytest.approx(1e-4 * np.log(50), rel=3e-3)
+
+
+def test_settle_record_too_short():
+    time = np.linspace(0, 1e-3, 2001)
+    signal = 1 - np.exp(-time / 1e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, signal, 0.0)
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_worst_in_both_orders(order):
+    values = {"fast": 0.1e-3, "slow": 0.4e-3}
+    figures = {name: values[name] for name in order}
+    assert measure.worst(figures) == ("slow", 0.4e-3)
+
+
+# Step response
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_overshoot_second_order(direction):
+    damping, natural = 0.5, 2 * np.pi * 50
+    time = np.linspace(-0.01, 0.3, 60001)
+    damped = natural * np.sqrt(1 - damping ** 2)
+    phase = np.arccos(damping)
+    response = 1 - np.exp(-damping * natural * time) * np.sin(damped * time + phase) / np.sqrt(1 - damping ** 2)
+    signal = 1.0 + direction * np.where(time < 0, 0.0, response)
+    expected = 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+    assert measure.overshoot_percent(time, signal, 0.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_none():
+    time = np.linspace(-0.01, 0.1, 10001)
+    signal = np.where(time < 0, 0.0, 1 - np.exp(-time / 5e-3))
+    assert measure.overshoot_percent(time, signal, 0.0) == pytest.approx(0.0, abs=1e-6)
+
+
+# Compression
+def test_compression_two_to_one():
+    assert measure.compression_ratio(10e-9, 1e-6, 1e-6, 10e-6) == pytest.approx(2.0)
+
+
+def test_compression_swapped_outputs():
+    with pytest.raises(MeasurementError):
+        measure.compression_ratio(10e-9, 1e-6, 10e-6, 1e-6)
+
+
+def test_tone_amplitude_factor():
+    time, signal = tone([3e-7])
+    assert measure.tone_amplitude(time, signal, F0, 10) == pytest.approx(3e-7, rel=1e-3)
+
+
+# Resonance and ring
+def biquad(frequency, centre, quality):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * centre
+    return (w0 / quality) * s / (s ** 2 + s * w0 / quality + w0 ** 2)
+
+
+def test_resonance_of_a_bandpass():
+    frequency = np.logspace(2, 4, 401)
+    peak_frequency, peak, width = measure.resonance(frequency, 3 * biquad(frequency, 1060, 8))
+    assert peak_frequency == pytest.approx(1060, rel=2e-3)
+    assert peak == pytest.approx(3.0, rel=1e-3)
+    assert width == pytest.approx(1060 / 8, rel=0.02)
+
+
+def test_resonance_at_the_edge_fails():
+    frequency = np.logspace(2, 4, 101)
+    with pytest.raises(MeasurementError):
+        measure.resonance(frequency, 1 / frequency)
+
+
+@pytest.mark.parametrize("quality", [3.0, 8.0])
+def test_ring_quality_of_a_decay(quality):
+    centre = 1060.0
+    w0 = 2 * np.pi * centre
+    sigma = w0 / (2 * quality)
+    damped = np.sqrt(w0 ** 2 - sigma ** 2)
+    time = np.linspace(0, 12e-3, 120001)
+    signal = np.exp(-sigma * time) * np.sin(damped * time) + 0.5
+    stop = 10e-3 if quality > 4 else 4e-3
+    found, frequency, decay = measure.ring_quality(time, signal, 0.2e-3, stop)
+    assert found == pytest.approx(quality, rel=0.03)
+    assert decay == pytest.approx(sigma, rel=0.03)
+
+
+def test_ring_growing_is_infinite():
+    time = np.linspace(0, 10e-3, 100001)
+    signal = np.exp(200 * time) * np.sin(2 * np.pi * 1000 * time)
+    quality, _, decay = measure.ring_quality(time, signal, 0.5e-3, 9e-3)
+    assert decay < 0 and quality == float("inf")
