@@ -1,6 +1,6 @@
 * Channel fixture for the benches
-* The deck sets vdda_start, ramp, en_start, en_on, clamp_off, mute_off, vrest, tone_amp,
-* tone_freq and tone_start before including this file.
+* The deck sets vdda_start, ramp, en_start, en_on, clamp_start, clamp_off, mute_start,
+* mute_off, vrest, tone_amp, tone_freq and tone_start before including this file.
 .include $ROOT/spice/channel.spice
 
 * supplies
@@ -9,8 +9,8 @@ vddd VDDD 0 {vddd}
 
 * control levels through kit buffers
 ven_drive en_drive 0 pwl(0 {en_start} {en_on} {en_start} {en_on + 2u} {vddd})
-vclamp_drive clamp_drive 0 pwl(0 {vddd} {clamp_off} {vddd} {clamp_off + 2u} 0)
-vmute_drive mute_drive 0 pwl(0 {vddd} {mute_off} {vddd} {mute_off + 2u} 0)
+vclamp_drive clamp_drive 0 pwl(0 {clamp_start} {clamp_off} {clamp_start} {clamp_off + 2u} 0)
+vmute_drive mute_drive 0 pwl(0 {mute_start} {mute_off} {mute_start} {mute_off + 2u} 0)
 xbuf_en EN en_drive VDDD 0 sg13g2_buf_1
 xbuf_clamp CLAMP clamp_drive VDDD 0 sg13g2_buf_1
 xbuf_mute MUTE mute_drive VDDD 0 sg13g2_buf_1

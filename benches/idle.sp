@@ -1,5 +1,5 @@
 Quiescent power after wake-up, no input
-.param vdda_start=0 ramp=20u en_start={vddd} en_on=1 clamp_off=2m mute_off=2m
+.param vdda_start=0 ramp=20u en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=2m mute_start={vddd} mute_off=2m
 .param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 

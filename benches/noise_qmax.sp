@@ -1,5 +1,5 @@
 Input-referred noise at Q-max, envelope clamped
-.param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_off=1 mute_off=0
+.param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=1 mute_start=0 mute_off=1
 .param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 
@@ -9,14 +9,14 @@ set num_threads=1
 * return the source to the input pin's rest voltage
 op
 let found = v(iin)
+echo "vrest_v = $&found"
 alterparam vrest = $&found
 reset
 op
-echo "vrest_v = $&found"
 
 * output noise at the stimulator mirror, input-referred to the source current
 noise v(load) isource dec 200 100 10k
-setplot noise1
+setplot previous
 write noise.raw onoise_spectrum inoise_spectrum
 .endc
 .end

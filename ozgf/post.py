@@ -28,7 +28,7 @@ def noise(args):
     value, peak = measure.input_noise(
         frequency, vectors["onoise_spectrum"], vectors["inoise_spectrum"], args.low, args.high)
     report(args.name, value * 1e12)
-    report("peak_gain_db", 20 * np.log10(peak / args.transresistance))
+    report("peak_transimpedance_dbohm", 20 * np.log10(peak))
 
 
 def settle(args):
@@ -100,7 +100,6 @@ def main(argv=None):
     command.add_argument("raw")
     command.add_argument("--low", type=float, default=100.0)
     command.add_argument("--high", type=float, default=10e3)
-    command.add_argument("--transresistance", type=float, default=1.0)
     command.add_argument("--name", default="in_rms_pa")
     command.set_defaults(run=noise)
 

@@ -26,7 +26,7 @@ def test_noise_from_ngspice(ngspice_raw, capsys):
     boltzmann, kelvin = 1.380649e-23, 300.15
     expected = (4 * boltzmann * kelvin / 1e6 * 9900) ** 0.5 * 1e12
     assert printed["in_rms_pa"] == pytest.approx(expected, rel=0.01)
-    assert printed["peak_gain_db"] == pytest.approx(120.0, abs=0.05)
+    assert printed["peak_transimpedance_dbohm"] == pytest.approx(120.0, abs=0.05)
 
 
 def test_truncated_raw_fails(ngspice_raw, tmp_path, capsys):

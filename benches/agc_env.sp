@@ -1,0 +1,84 @@
+AGC envelope: settled value, ripple and time constant for 1097 Hz tones
+
+.include $ROOT/spice/agc.spice
+
+.param amplitude_na=20
+
+* supplies
+vdd vdd 0 {vdd}
+vbias bias_supply 0 {vdd}
+
+* bias lines at their typical values, I0 = 2.25 nA
+ibe bias_supply ibe 5n
+ilpf bias_supply ilpf 5n
+i0c bias_supply i0c 5n
+ith bias_supply ith 5n
+itail bias_supply itail 0.984375n
+iofs bias_supply iofs 1.265625n
+
+* clamp held for 5 ms, then the tone starts
+ienv 0 ienv dc 0 sin(0 {amplitude_na*1n} 1097 5m)
+vclamp clamp_a 0 pwl(0 {vdd} 5m {vdd} 5.01m 0)
+vclampb clampb_a 0 pwl(0 0 5m 0 5.01m {vdd})
+
+xdut vdd 0 ienv clamp_a clampb_a 0 0 0 0 env_out ibe ilpf i0c ith itail iofs iq_1 iq_2 iq_3 iq_4 iq_5 iq_6 iq_7 iq_8 agc
+
+* biquad-like diode loads on the IQ lines
+vsense_iq_1 iq_1 load_iq_1 0
+xload_iq_1 load_iq_1 load_iq_1 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_2 iq_2 iq_2 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_3 iq_3 iq_3 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_4 iq_4 iq_4 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_5 iq_5 iq_5 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_6 iq_6 iq_6 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_7 iq_7 iq_7 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+xload_iq_8 iq_8 iq_8 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+
+* neighbour-like load on the envelope copy
+vsense_env env_out load_env 0
+xload_env load_env load_env 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
+
+.control
+set num_threads=1
+save i(vsense_env) i(vsense_iq_1)
+let i0 = 0.984375e-9 + 1.265625e-9
+let phase = vector(2000) * 2 * pi / 2000
+
+foreach amplitude 20 80 160 400
+  echo "tone of $amplitude nA peak"
+  alterparam amplitude_na = $amplitude
+  reset
+  tran 10u 500m 0 10u
+
+  * settled value, drift, ripple and initial value
+  meas tran final_$amplitude avg i(vsense_env) from=470m to=500m
+  meas tran before_$amplitude avg i(vsense_env) from=440m to=470m
+  meas tran top_$amplitude max i(vsense_env) from=495m to=500m
+  meas tran bottom_$amplitude min i(vsense_env) from=495m to=500m
+  meas tran start_$amplitude find i(vsense_env) at=5m
+  meas tran iq_$amplitude avg i(vsense_iq_1) from=470m to=500m
+
+  * time to 63% of the step from the clamped state
+  let level = start_$amplitude + 0.632 * (final_$amplitude - start_$amplitude)
+  meas tran rise_$amplitude when i(vsense_env)=level rise=1
+
+  * rectified mean of sqrt(i^2 + (2 IBE)^2) for this tone
+  let tone = $amplitude * 1e-9 * sin(phase)
+  let rectified = mean(sqrt(tone * tone + 1e-16))
+
+  let env_na = final_$amplitude * 1e9
+  let ripple = (top_$amplitude - bottom_$amplitude) / final_$amplitude * 100
+  let drift = abs(final_$amplitude / before_$amplitude - 1) * 100
+  let tau = (rise_$amplitude - 5e-3) * 1e3
+  let gain = final_$amplitude / rectified
+  let q_ratio = iq_$amplitude / i0
+  echo "env_na_$amplitude = $&env_na"
+  echo "env_gain_$amplitude = $&gain"
+  echo "ripple_pct_$amplitude = $&ripple"
+  echo "drift_pct_$amplitude = $&drift"
+  echo "tau_ms_$amplitude = $&tau"
+  echo "iq_ratio_$amplitude = $&q_ratio"
+end
+.endc
+
+.end

@@ -1,0 +1,370 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -20 0 0 {name=p3 lab=ENV}
+C {ipin.sym} -400 20 0 0 {name=p4 lab=ENV_L1}
+C {ipin.sym} -400 60 0 0 {name=p5 lab=ENV_L2}
+C {ipin.sym} -400 100 0 0 {name=p6 lab=ENV_H1}
+C {ipin.sym} -400 140 0 0 {name=p7 lab=ENV_H2}
+C {ipin.sym} -400 180 0 0 {name=p8 lab=I0C}
+C {ipin.sym} -400 220 0 0 {name=p9 lab=ITH}
+C {ipin.sym} -400 260 0 0 {name=p10 lab=ITAIL}
+C {ipin.sym} -400 300 0 0 {name=p11 lab=IOFS}
+C {opin.sym} -400 340 0 0 {name=p12 lab=IQ_1}
+C {opin.sym} -400 380 0 0 {name=p13 lab=IQ_2}
+C {opin.sym} -400 420 0 0 {name=p14 lab=IQ_3}
+C {opin.sym} -400 460 0 0 {name=p15 lab=IQ_4}
+C {opin.sym} -400 500 0 0 {name=p16 lab=IQ_5}
+C {opin.sym} -400 540 0 0 {name=p17 lab=IQ_6}
+C {opin.sym} -400 580 0 0 {name=p18 lab=IQ_7}
+C {opin.sym} -400 620 0 0 {name=p19 lab=IQ_8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MENV_IN l=10u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l20 sig_type=std_logic lab=env_gate}
+C {lab_pin.sym} 20 1470 2 0 {name=l21 sig_type=std_logic lab=env_gate}
+C {lab_pin.sym} 20 1530 2 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1500 2 0 {name=l23 sig_type=std_logic lab=VSS}
+T {own envelope, two units} 70 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MENV_INC l=10u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l24 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 20 1370 2 0 {name=l25 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 20 1430 2 0 {name=l26 sig_type=std_logic lab=env_gate}
+C {lab_pin.sym} 20 1400 2 0 {name=l27 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 70 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MENV_OUT l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l28 sig_type=std_logic lab=env_gate}
+C {lab_pin.sym} 420 1470 2 0 {name=l29 sig_type=std_logic lab=env_out_mid}
+C {lab_pin.sym} 420 1530 2 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1500 2 0 {name=l31 sig_type=std_logic lab=VSS}
+T {weight 1/2} 470 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MENV_OUTC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1400 0 0 {name=l32 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 420 1370 2 0 {name=l33 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 420 1430 2 0 {name=l34 sig_type=std_logic lab=env_out_mid}
+C {lab_pin.sym} 420 1400 2 0 {name=l35 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 470 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MENV_L1_IN l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=l36 sig_type=std_logic lab=env_l1_gate}
+C {lab_pin.sym} 20 1870 2 0 {name=l37 sig_type=std_logic lab=env_l1_gate}
+C {lab_pin.sym} 20 1930 2 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1900 2 0 {name=l39 sig_type=std_logic lab=VSS}
+T {neighbour, eight units} 70 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MENV_L1_INC l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l40 sig_type=std_logic lab=ENV_L1}
+C {lab_pin.sym} 20 1770 2 0 {name=l41 sig_type=std_logic lab=ENV_L1}
+C {lab_pin.sym} 20 1830 2 0 {name=l42 sig_type=std_logic lab=env_l1_gate}
+C {lab_pin.sym} 20 1800 2 0 {name=l43 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 70 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MENV_L1_OUT l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1900 0 0 {name=l44 sig_type=std_logic lab=env_l1_gate}
+C {lab_pin.sym} 420 1870 2 0 {name=l45 sig_type=std_logic lab=env_l1_out_mid}
+C {lab_pin.sym} 420 1930 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1900 2 0 {name=l47 sig_type=std_logic lab=VSS}
+T {weight 1/8} 470 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MENV_L1_OUTC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 0 {name=l48 sig_type=std_logic lab=ENV_L1}
+C {lab_pin.sym} 420 1770 2 0 {name=l49 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 420 1830 2 0 {name=l50 sig_type=std_logic lab=env_l1_out_mid}
+C {lab_pin.sym} 420 1800 2 0 {name=l51 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1900 0 0 {name=MENV_L2_IN l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1900 0 0 {name=l52 sig_type=std_logic lab=env_l2_gate}
+C {lab_pin.sym} 1020 1870 2 0 {name=l53 sig_type=std_logic lab=env_l2_gate}
+C {lab_pin.sym} 1020 1930 2 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1900 2 0 {name=l55 sig_type=std_logic lab=VSS}
+T {neighbour, eight units} 1070 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=MENV_L2_INC l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1800 0 0 {name=l56 sig_type=std_logic lab=ENV_L2}
+C {lab_pin.sym} 1020 1770 2 0 {name=l57 sig_type=std_logic lab=ENV_L2}
+C {lab_pin.sym} 1020 1830 2 0 {name=l58 sig_type=std_logic lab=env_l2_gate}
+C {lab_pin.sym} 1020 1800 2 0 {name=l59 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 1070 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1900 0 0 {name=MENV_L2_OUT l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1900 0 0 {name=l60 sig_type=std_logic lab=env_l2_gate}
+C {lab_pin.sym} 1420 1870 2 0 {name=l61 sig_type=std_logic lab=env_l2_out_mid}
+C {lab_pin.sym} 1420 1930 2 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1900 2 0 {name=l63 sig_type=std_logic lab=VSS}
+T {weight 1/8} 1470 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MENV_L2_OUTC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1800 0 0 {name=l64 sig_type=std_logic lab=ENV_L2}
+C {lab_pin.sym} 1420 1770 2 0 {name=l65 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 1420 1830 2 0 {name=l66 sig_type=std_logic lab=env_l2_out_mid}
+C {lab_pin.sym} 1420 1800 2 0 {name=l67 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 1470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MENV_H1_IN l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1900 0 0 {name=l68 sig_type=std_logic lab=env_h1_gate}
+C {lab_pin.sym} 2020 1870 2 0 {name=l69 sig_type=std_logic lab=env_h1_gate}
+C {lab_pin.sym} 2020 1930 2 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1900 2 0 {name=l71 sig_type=std_logic lab=VSS}
+T {neighbour, eight units} 2070 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MENV_H1_INC l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 0 {name=l72 sig_type=std_logic lab=ENV_H1}
+C {lab_pin.sym} 2020 1770 2 0 {name=l73 sig_type=std_logic lab=ENV_H1}
+C {lab_pin.sym} 2020 1830 2 0 {name=l74 sig_type=std_logic lab=env_h1_gate}
+C {lab_pin.sym} 2020 1800 2 0 {name=l75 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 2070 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MENV_H1_OUT l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1900 0 0 {name=l76 sig_type=std_logic lab=env_h1_gate}
+C {lab_pin.sym} 2420 1870 2 0 {name=l77 sig_type=std_logic lab=env_h1_out_mid}
+C {lab_pin.sym} 2420 1930 2 0 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1900 2 0 {name=l79 sig_type=std_logic lab=VSS}
+T {weight 1/8} 2470 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MENV_H1_OUTC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1800 0 0 {name=l80 sig_type=std_logic lab=ENV_H1}
+C {lab_pin.sym} 2420 1770 2 0 {name=l81 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 2420 1830 2 0 {name=l82 sig_type=std_logic lab=env_h1_out_mid}
+C {lab_pin.sym} 2420 1800 2 0 {name=l83 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 2470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1900 0 0 {name=MENV_H2_IN l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1900 0 0 {name=l84 sig_type=std_logic lab=env_h2_gate}
+C {lab_pin.sym} 3020 1870 2 0 {name=l85 sig_type=std_logic lab=env_h2_gate}
+C {lab_pin.sym} 3020 1930 2 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 1900 2 0 {name=l87 sig_type=std_logic lab=VSS}
+T {neighbour, eight units} 3070 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=MENV_H2_INC l=10u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1800 0 0 {name=l88 sig_type=std_logic lab=ENV_H2}
+C {lab_pin.sym} 3020 1770 2 0 {name=l89 sig_type=std_logic lab=ENV_H2}
+C {lab_pin.sym} 3020 1830 2 0 {name=l90 sig_type=std_logic lab=env_h2_gate}
+C {lab_pin.sym} 3020 1800 2 0 {name=l91 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 3070 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1900 0 0 {name=MENV_H2_OUT l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1900 0 0 {name=l92 sig_type=std_logic lab=env_h2_gate}
+C {lab_pin.sym} 3420 1870 2 0 {name=l93 sig_type=std_logic lab=env_h2_out_mid}
+C {lab_pin.sym} 3420 1930 2 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 1900 2 0 {name=l95 sig_type=std_logic lab=VSS}
+T {weight 1/8} 3470 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1800 0 0 {name=MENV_H2_OUTC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1800 0 0 {name=l96 sig_type=std_logic lab=ENV_H2}
+C {lab_pin.sym} 3420 1770 2 0 {name=l97 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 3420 1830 2 0 {name=l98 sig_type=std_logic lab=env_h2_out_mid}
+C {lab_pin.sym} 3420 1800 2 0 {name=l99 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 3470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MTH_IN l=40u w=0.15u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1100 0 0 {name=l100 sig_type=std_logic lab=th_gate}
+C {lab_pin.sym} 1020 1070 2 0 {name=l101 sig_type=std_logic lab=th_gate}
+C {lab_pin.sym} 1020 1130 2 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1100 2 0 {name=l103 sig_type=std_logic lab=VSS}
+T {ITH diode, five units} 1070 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MTH_INC l=40u w=0.15u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1000 0 0 {name=l104 sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 1020 970 2 0 {name=l105 sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 1020 1030 2 0 {name=l106 sig_type=std_logic lab=th_gate}
+C {lab_pin.sym} 1020 1000 2 0 {name=l107 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 1070 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MTH_OUT l=40u w=0.15u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1100 0 0 {name=l108 sig_type=std_logic lab=th_gate}
+C {lab_pin.sym} 1420 1070 2 0 {name=l109 sig_type=std_logic lab=th_out_mid}
+C {lab_pin.sym} 1420 1130 2 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1100 2 0 {name=l111 sig_type=std_logic lab=VSS}
+T {13 nA: floor/2 plus 8 nA} 1470 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MTH_OUTC l=40u w=0.15u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1000 0 0 {name=l112 sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 1420 970 2 0 {name=l113 sig_type=std_logic lab=th_p}
+C {lab_pin.sym} 1420 1030 2 0 {name=l114 sig_type=std_logic lab=th_out_mid}
+C {lab_pin.sym} 1420 1000 2 0 {name=l115 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 1470 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MTH_P l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 800 0 0 {name=l116 sig_type=std_logic lab=th_p}
+C {lab_pin.sym} 2020 830 2 0 {name=l117 sig_type=std_logic lab=th_p}
+C {lab_pin.sym} 2020 770 2 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 800 2 0 {name=l119 sig_type=std_logic lab=VDD}
+T {threshold master} 2070 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MTH_PUSH l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 800 0 0 {name=l120 sig_type=std_logic lab=th_p}
+C {lab_pin.sym} 2420 830 2 0 {name=l121 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 2420 770 2 0 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 800 2 0 {name=l123 sig_type=std_logic lab=VDD}
+T {removes Ith; clips K at zero} 2470 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPLUS_TOP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l124 sig_type=std_logic lab=plus_mid}
+C {lab_pin.sym} 20 30 2 0 {name=l125 sig_type=std_logic lab=plus_mid}
+C {lab_pin.sym} 20 -30 2 0 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 2 0 {name=l127 sig_type=std_logic lab=VDD}
+T {two diodes give beta = 1} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPLUS_BOT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l128 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 20 230 2 0 {name=l129 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 20 170 2 0 {name=l130 sig_type=std_logic lab=plus_mid}
+C {lab_pin.sym} 20 200 2 0 {name=l131 sig_type=std_logic lab=plus_mid}
+T {own well, bulk on source} 70 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MMINUS_TOP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l132 sig_type=std_logic lab=minus_mid}
+C {lab_pin.sym} 420 30 2 0 {name=l133 sig_type=std_logic lab=minus_mid}
+C {lab_pin.sym} 420 -30 2 0 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 0 2 0 {name=l135 sig_type=std_logic lab=VDD}
+T {matches the plus stack} 470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MMINUS_BOT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l136 sig_type=std_logic lab=minus}
+C {lab_pin.sym} 420 230 2 0 {name=l137 sig_type=std_logic lab=minus}
+C {lab_pin.sym} 420 170 2 0 {name=l138 sig_type=std_logic lab=minus_mid}
+C {lab_pin.sym} 420 200 2 0 {name=l139 sig_type=std_logic lab=minus_mid}
+T {own well, bulk on source} 470 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MI0C_IN l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l140 sig_type=std_logic lab=i0c_gate}
+C {lab_pin.sym} 20 570 2 0 {name=l141 sig_type=std_logic lab=i0c_gate}
+C {lab_pin.sym} 20 630 2 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 2 0 {name=l143 sig_type=std_logic lab=VSS}
+T {I0C diode} 70 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MI0C_INC l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 500 0 0 {name=l144 sig_type=std_logic lab=I0C}
+C {lab_pin.sym} 20 470 2 0 {name=l145 sig_type=std_logic lab=I0C}
+C {lab_pin.sym} 20 530 2 0 {name=l146 sig_type=std_logic lab=i0c_gate}
+C {lab_pin.sym} 20 500 2 0 {name=l147 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 70 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MI0C_OUT l=40u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l148 sig_type=std_logic lab=i0c_gate}
+C {lab_pin.sym} 420 570 2 0 {name=l149 sig_type=std_logic lab=i0c_out_mid}
+C {lab_pin.sym} 420 630 2 0 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 600 2 0 {name=l151 sig_type=std_logic lab=VSS}
+T {I0control = 2 I0C} 470 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MI0C_OUTC l=40u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 500 0 0 {name=l152 sig_type=std_logic lab=I0C}
+C {lab_pin.sym} 420 470 2 0 {name=l153 sig_type=std_logic lab=minus}
+C {lab_pin.sym} 420 530 2 0 {name=l154 sig_type=std_logic lab=i0c_out_mid}
+C {lab_pin.sym} 420 500 2 0 {name=l155 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 470 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MTAIL_IN l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1100 0 0 {name=l156 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2820 1070 2 0 {name=l157 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2820 1130 2 0 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 1100 2 0 {name=l159 sig_type=std_logic lab=VSS}
+T {ITAIL diode} 2870 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1100 0 0 {name=MTAIL_OUT l=100u w=0.15u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1100 0 0 {name=l160 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 3220 1070 2 0 {name=l161 sig_type=std_logic lab=pair}
+C {lab_pin.sym} 3220 1130 2 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 1100 2 0 {name=l163 sig_type=std_logic lab=VSS}
+T {tail 9 ITAIL = 4.5 x 7/8 I0} 3270 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MPAIR_PLUS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l164 sig_type=std_logic lab=plus}
+C {lab_pin.sym} 820 170 2 0 {name=l165 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 820 230 2 0 {name=l166 sig_type=std_logic lab=pair}
+C {lab_pin.sym} 820 200 2 0 {name=l167 sig_type=std_logic lab=VSS}
+T {IC below 0.1 at 9 nA} 870 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MDUMP l=10u w=0.15u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 400 0 0 {name=l168 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2420 430 2 0 {name=l169 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2420 370 2 0 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 400 2 0 {name=l171 sig_type=std_logic lab=VDD}
+T {as MIQ_IN: equal VDS on the pair} 2470 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MPAIR_MINUS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l172 sig_type=std_logic lab=minus}
+C {lab_pin.sym} 1220 170 2 0 {name=l173 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 1220 230 2 0 {name=l174 sig_type=std_logic lab=pair}
+C {lab_pin.sym} 1220 200 2 0 {name=l175 sig_type=std_logic lab=VSS}
+T {grows with K, feeds IQ} 1270 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=MOFS_IN l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 1100 0 0 {name=l176 sig_type=std_logic lab=ofs_gate}
+C {lab_pin.sym} 4020 1070 2 0 {name=l177 sig_type=std_logic lab=ofs_gate}
+C {lab_pin.sym} 4020 1130 2 0 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 1100 2 0 {name=l179 sig_type=std_logic lab=VSS}
+T {IOFS diode} 4070 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1000 0 0 {name=MOFS_INC l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 1000 0 0 {name=l180 sig_type=std_logic lab=IOFS}
+C {lab_pin.sym} 4020 970 2 0 {name=l181 sig_type=std_logic lab=IOFS}
+C {lab_pin.sym} 4020 1030 2 0 {name=l182 sig_type=std_logic lab=ofs_gate}
+C {lab_pin.sym} 4020 1000 2 0 {name=l183 sig_type=std_logic lab=VSS}
+T {cascode diode on top} 4070 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1100 0 0 {name=MOFS_OUT l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 1100 0 0 {name=l184 sig_type=std_logic lab=ofs_gate}
+C {lab_pin.sym} 4420 1070 2 0 {name=l185 sig_type=std_logic lab=ofs_out_mid}
+C {lab_pin.sym} 4420 1130 2 0 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 1100 2 0 {name=l187 sig_type=std_logic lab=VSS}
+T {IQ floor, 4.5 x I0/8} 4470 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1000 0 0 {name=MOFS_OUTC l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 1000 0 0 {name=l188 sig_type=std_logic lab=IOFS}
+C {lab_pin.sym} 4420 970 2 0 {name=l189 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 4420 1030 2 0 {name=l190 sig_type=std_logic lab=ofs_out_mid}
+C {lab_pin.sym} 4420 1000 2 0 {name=l191 sig_type=std_logic lab=VSS}
+T {cascode holds VDS at the diode's} 4470 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIQ_IN l=10u w=0.15u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l192 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 2820 30 2 0 {name=l193 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 2820 -30 2 0 {name=l194 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 0 2 0 {name=l195 sig_type=std_logic lab=VDD}
+T {nine units, VSG above 4 VT at ff_hot} 2870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MIQ_1 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 0 0 0 {name=l196 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3220 30 2 0 {name=l197 sig_type=std_logic lab=IQ_1}
+C {lab_pin.sym} 3220 -30 2 0 {name=l198 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 0 2 0 {name=l199 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 3270 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 300 0 0 {name=CWIRE_IQ_1 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3200 270 0 0 {name=l200 sig_type=std_logic lab=IQ_1}
+C {lab_pin.sym} 3200 330 0 0 {name=l201 sig_type=std_logic lab=VSS}
+T {line to a biquad} 3240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MIQ_2 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 0 0 0 {name=l202 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3620 30 2 0 {name=l203 sig_type=std_logic lab=IQ_2}
+C {lab_pin.sym} 3620 -30 2 0 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 0 2 0 {name=l205 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 3670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 300 0 0 {name=CWIRE_IQ_2 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3600 270 0 0 {name=l206 sig_type=std_logic lab=IQ_2}
+C {lab_pin.sym} 3600 330 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {line to a biquad} 3640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MIQ_3 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 0 0 0 {name=l208 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 4020 30 2 0 {name=l209 sig_type=std_logic lab=IQ_3}
+C {lab_pin.sym} 4020 -30 2 0 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4020 0 2 0 {name=l211 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 4070 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 300 0 0 {name=CWIRE_IQ_3 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 4000 270 0 0 {name=l212 sig_type=std_logic lab=IQ_3}
+C {lab_pin.sym} 4000 330 0 0 {name=l213 sig_type=std_logic lab=VSS}
+T {line to a biquad} 4040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MIQ_4 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 0 0 0 {name=l214 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 4420 30 2 0 {name=l215 sig_type=std_logic lab=IQ_4}
+C {lab_pin.sym} 4420 -30 2 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420 0 2 0 {name=l217 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 4470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4400 300 0 0 {name=CWIRE_IQ_4 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 4400 270 0 0 {name=l218 sig_type=std_logic lab=IQ_4}
+C {lab_pin.sym} 4400 330 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {line to a biquad} 4440 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MIQ_5 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 0 0 0 {name=l220 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 4820 30 2 0 {name=l221 sig_type=std_logic lab=IQ_5}
+C {lab_pin.sym} 4820 -30 2 0 {name=l222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 0 2 0 {name=l223 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 4870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4800 300 0 0 {name=CWIRE_IQ_5 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 4800 270 0 0 {name=l224 sig_type=std_logic lab=IQ_5}
+C {lab_pin.sym} 4800 330 0 0 {name=l225 sig_type=std_logic lab=VSS}
+T {line to a biquad} 4840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 0 0 0 {name=MIQ_6 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5180 0 0 0 {name=l226 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 5220 30 2 0 {name=l227 sig_type=std_logic lab=IQ_6}
+C {lab_pin.sym} 5220 -30 2 0 {name=l228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5220 0 2 0 {name=l229 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 5270 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5200 300 0 0 {name=CWIRE_IQ_6 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 5200 270 0 0 {name=l230 sig_type=std_logic lab=IQ_6}
+C {lab_pin.sym} 5200 330 0 0 {name=l231 sig_type=std_logic lab=VSS}
+T {line to a biquad} 5240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MIQ_7 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 0 0 0 {name=l232 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 5620 30 2 0 {name=l233 sig_type=std_logic lab=IQ_7}
+C {lab_pin.sym} 5620 -30 2 0 {name=l234 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5620 0 2 0 {name=l235 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 5670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 300 0 0 {name=CWIRE_IQ_7 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 5600 270 0 0 {name=l236 sig_type=std_logic lab=IQ_7}
+C {lab_pin.sym} 5600 330 0 0 {name=l237 sig_type=std_logic lab=VSS}
+T {line to a biquad} 5640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=MIQ_8 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5980 0 0 0 {name=l238 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 6020 30 2 0 {name=l239 sig_type=std_logic lab=IQ_8}
+C {lab_pin.sym} 6020 -30 2 0 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6020 0 2 0 {name=l241 sig_type=std_logic lab=VDD}
+T {two units: IQ = 2/9 of the master} 6070 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6000 300 0 0 {name=CWIRE_IQ_8 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 6000 270 0 0 {name=l242 sig_type=std_logic lab=IQ_8}
+C {lab_pin.sym} 6000 330 0 0 {name=l243 sig_type=std_logic lab=VSS}
+T {line to a biquad} 6040 290 0 0 0.2 0.2 {}
+T {Q control} 0 -200 0 0 0.6 0.6 {}

@@ -1,0 +1,7 @@
+# nMOS mirrors at nanoamps in the AGC
+
+The first Q control used sg13_lv_nmos mirrors of W/L 0.5/10 and 1/4 at 1 to 10 nA. At ff_hot the Q-max ratio IQ/I0 came out at 0.26 instead of 0.125, and the envelope was 1.5 to 1.9 times too large. The long-channel lv nMOS has a threshold near 0.1 V at ff_hot, so a diode at 1 nA sits at one or two VT and is not saturated, and its copy at a high drain voltage carries more. The same devices also gained 34% to 69% between 0.15 V and 1.2 V of drain voltage at tt, and narrow or long devices carried up to 2.4 times the current per square of short ones, so ratios set by W/L were wrong.
+
+Every nMOS mirror that carries a precise current is therefore cascoded, uses W = 0.15 um with a long channel (40 um at 5 nA, 100 um at 1 nA), and sets its ratio by unit count with equal geometry. The IQ floor is taken from IOFS alone through one mirror instead of as the difference IOFS - ITAIL.
+
+Large gates leak at these currents. A cascoded ITAIL mirror of 20 devices of 0.15/100 lost about 7% of the 1 nA line to gate tunnelling, so the tail mirror is left without a cascode (tail error +10% at ff_hot, which only moves the Q-min end). Keep gate area on nanoamp nodes small.
