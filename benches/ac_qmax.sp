@@ -2,6 +2,7 @@ Centre frequency at Q-max, envelope clamped
 .param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=1 mute_start=0 mute_off=1
 .param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/controls.spice
 
 .control
 set num_threads=1

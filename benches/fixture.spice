@@ -1,19 +1,12 @@
 * Channel fixture for the benches
-* The deck sets vdda_start, ramp, en_start, en_on, clamp_start, clamp_off, mute_start,
-* mute_off, vrest, tone_amp, tone_freq and tone_start before including this file.
+* The deck sets vdda_start, ramp, vrest, tone_amp, tone_freq and tone_start before
+* including this file, and drives EN, CLAMP and MUTE itself (benches/controls.spice or
+* the sequencer).
 .include $ROOT/spice/channel.spice
 
 * supplies
 vdda VDDA 0 pwl(0 {vdda_start} {ramp} {vdd})
 vddd VDDD 0 {vddd}
-
-* control levels through kit buffers
-ven_drive en_drive 0 pwl(0 {en_start} {en_on} {en_start} {en_on + 2u} {vddd})
-vclamp_drive clamp_drive 0 pwl(0 {clamp_start} {clamp_off} {clamp_start} {clamp_off + 2u} 0)
-vmute_drive mute_drive 0 pwl(0 {mute_start} {mute_off} {mute_start} {mute_off + 2u} 0)
-xbuf_en EN en_drive VDDD 0 sg13g2_buf_1
-xbuf_clamp CLAMP clamp_drive VDDD 0 sg13g2_buf_1
-xbuf_mute MUTE mute_drive VDDD 0 sg13g2_buf_1
 
 * Norton source at the input, returned to the pin's rest voltage
 vreturn return 0 {vrest}

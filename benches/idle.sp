@@ -2,6 +2,12 @@ Quiescent power after wake-up, no input
 .param vdda_start=0 ramp=20u en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=2m mute_start={vddd} mute_off=2m
 .param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/controls.spice
+
+* Backward Euler carries the transient out of power-down, where the second-order gear
+* method stops at the input pin with a time step too small. Its numerical damping is
+* harmless to bias settling but would lower a ring's Q, so tone benches keep gear.
+.option maxord=1
 
 .control
 set num_threads=1

@@ -101,6 +101,31 @@ def settle_time(time, signal, start, tolerance=0.02):
     return float(last - start)
 
 
+def settle_time_log(time, voltage, start, tolerance, slope):
+    """Settling of a current read from the gate voltage of its weak-inversion diode.
+
+    I/I_final = exp((V - V_final)/slope), so the current is within tolerance of its
+    final value once |V - V_final| <= slope ln(1 + tolerance). The smallest slope
+    that the device can have (VT) gives the longest, safe estimate.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    band = slope * np.log1p(tolerance)
+    final = np.exp(voltage[-1] / slope)
+    return settle_time(time, np.exp((voltage - voltage[-1]) / slope) * final, start,
+                       np.expm1(band / slope))
+
+
+def first_crossing(time, signal, level):
+    """Time of the first upward crossing of level, interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    if above.size == 0:
+        raise MeasurementError(f"the signal never rises through {level:.4g}")
+    k = above[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
 def worst(figures):
     """The name and value of the largest figure."""
     if not figures:
@@ -138,17 +163,13 @@ def compression_ratio(input_low, input_high, output_low, output_high):
     return float(20 * np.log10(input_high / input_low) / output_change)
 
 
-def drift_percent(time, signal, start):
-    """Largest departure from the mean after start, in percent of the mean."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    window = signal[time >= start]
-    if window.size < 2:
-        raise MeasurementError("no samples after the start time")
-    mean = window.mean()
-    if mean == 0:
-        raise MeasurementError("mean is zero")
-    return float(100 * np.max(np.abs(window - mean)) / abs(mean))
+def drift_percent(time, signal, frequency, periods):
+    """Change of the one-period mean from the first to the last of the measured periods."""
+    uniform = whole_periods(time, signal, frequency, periods).reshape(periods, -1)
+    means = uniform.mean(axis=1)
+    if means[0] == 0:
+        raise MeasurementError("the first period's mean is zero")
+    return float(100 * abs(means[-1] - means[0]) / abs(means[0]))
 
 
 def resonance(frequency, response):

@@ -1,11 +1,16 @@
 """Figures from bench raw files, printed as name = value"""
 import argparse
+import os
 import sys
 
 import numpy as np
 
 from . import measure
 from .rawfile import MeasurementError, load
+
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 
 def report(name, value):
@@ -32,9 +37,21 @@ def noise(args):
 
 
 def settle(args):
-    vectors = load(args.raw, ["time"] + args.signals)
-    times = {name: measure.settle_time(vectors["time"], vectors[name], args.start, args.tolerance)
-             for name in args.signals}
+    names = ["time"] + args.signals + ([args.start_vector] if args.start_vector else [])
+    vectors = load(args.raw, names)
+    start = args.start
+    if args.start_vector:
+        start = measure.first_crossing(vectors["time"], vectors[args.start_vector], args.start_level)
+        report("start_ms", 1e3 * start)
+
+    if args.log_diode:
+        slope = BOLTZMANN * (273.15 + args.temperature) / CHARGE
+        times = {name: measure.settle_time_log(vectors["time"], vectors[name], start,
+                                               args.tolerance, slope)
+                 for name in args.signals}
+    else:
+        times = {name: measure.settle_time(vectors["time"], vectors[name], start, args.tolerance)
+                 for name in args.signals}
     for name, value in times.items():
         report(f"settle_{safe(name)}_ms", 1e3 * value)
     worst_name, worst_value = measure.worst(times)
@@ -42,9 +59,23 @@ def settle(args):
     report(args.name, 1e3 * worst_value)
 
 
+def drift(args):
+    vectors = load(args.raw, ["time", args.signal])
+    report(args.name, measure.drift_percent(vectors["time"], vectors[args.signal],
+                                            args.frequency, args.periods))
+
+
 def overshoot(args):
     vectors = load(args.raw, ["time", args.signal])
     report(args.name, measure.overshoot_percent(vectors["time"], vectors[args.signal], args.step))
+
+
+def gain(args):
+    vectors = load(args.raw, ["time", args.signal])
+    amplitude = measure.tone_amplitude(vectors["time"], vectors[args.signal],
+                                       args.frequency, args.periods)
+    report("output_na", amplitude * 1e9)
+    report(args.name, 20 * np.log10(amplitude / args.input))
 
 
 def compression(args):
@@ -106,10 +137,24 @@ def main(argv=None):
     command = commands.add_parser("settle")
     command.add_argument("raw")
     command.add_argument("signals", nargs="+")
-    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--start", type=float, default=0.0)
+    command.add_argument("--start-vector")
+    command.add_argument("--start-level", type=float)
     command.add_argument("--tolerance", type=float, default=0.02)
+    command.add_argument("--log-diode", action="store_true",
+                         help="signals are diode gate voltages; settle their currents")
+    command.add_argument("--temperature", type=float,
+                         default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     command.add_argument("--name", default="settle_ms")
     command.set_defaults(run=settle)
+
+    command = commands.add_parser("drift")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--name", default="drift_pct")
+    command.set_defaults(run=drift)
 
     command = commands.add_parser("overshoot")
     command.add_argument("raw")
@@ -117,6 +162,15 @@ def main(argv=None):
     command.add_argument("--step", type=float, required=True)
     command.add_argument("--name", default="overshoot_pct")
     command.set_defaults(run=overshoot)
+
+    command = commands.add_parser("gain")
+    command.add_argument("raw")
+    command.add_argument("signal")
+    command.add_argument("--input", type=float, required=True)
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--name", default="gain_db")
+    command.set_defaults(run=gain)
 
     command = commands.add_parser("compression")
     command.add_argument("raw_low")
@@ -146,6 +200,8 @@ def main(argv=None):
     command.set_defaults(run=ring)
 
     args = parser.parse_args(argv)
+    if getattr(args, "start_vector", None) and args.start_level is None:
+        parser.error("--start-vector needs --start-level")
     try:
         args.run(args)
     except MeasurementError as error:

@@ -187,3 +187,39 @@ def test_ring_growing_is_infinite():
     signal = np.exp(200 * time) * np.sin(2 * np.pi * 1000 * time)
     quality, _, decay = measure.ring_quality(time, signal, 0.5e-3, 9e-3)
     assert decay < 0 and quality == float("inf")
+
+
+# Diode-voltage settling, crossings and drift
+def test_settle_from_diode_voltage():
+    slope = 0.02585
+    time = np.linspace(0, 10e-3, 20001)
+    current = 2e-9 * (1 - 0.5 * np.exp(-time / 2e-4))
+    voltage = 0.3 + slope * np.log(current / 2e-9)
+    settle = measure.settle_time_log(time, voltage, 0.0, 0.02, slope)
+    assert settle == pytest.approx(2e-4 * np.log(25), rel=3e-3)
+
+
+def test_diode_settle_is_safe_with_a_steeper_device():
+    time = np.linspace(0, 10e-3, 20001)
+    current = 2e-9 * (1 - 0.5 * np.exp(-time / 2e-4))
+    voltage = 0.3 + 1.3 * 0.02585 * np.log(current / 2e-9)
+    settle = measure.settle_time_log(time, voltage, 0.0, 0.02, 0.02585)
+    assert settle > 2e-4 * np.log(25)
+
+
+def test_first_crossing_rising_only():
+    time = np.linspace(0, 1, 1001)
+    signal = np.where(time < 0.5, 1.2 - time, 1.2 * (time - 0.5) / 0.5)
+    assert measure.first_crossing(time, signal, 1.08) == pytest.approx(0.95, abs=1e-3)
+
+
+def test_first_crossing_missing():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing(time, np.zeros_like(time), 0.5)
+
+
+def test_drift_of_a_ramp_under_ripple():
+    time = np.linspace(0, 12 / F0, 24001)
+    signal = 100e-9 * (1 + 0.01 * time * F0 / 10) * (1 + 0.05 * np.sin(4 * np.pi * F0 * time))
+    assert measure.drift_percent(time, signal, F0, 10) == pytest.approx(100 * 0.009 / 1.0025, rel=1e-3)

@@ -56,3 +56,10 @@ def test_missing_vector_fails(ngspice_raw):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such raw file"):
         load(tmp_path / "absent.raw", ["time"])
+
+
+def test_gain_from_ngspice(ngspice_raw, capsys):
+    raw = ngspice_raw("harmonics.sp", "harmonics.raw")
+    assert post.main(["gain", str(raw), "v(c)", "--input", "0.1",
+                      "--frequency", "1097", "--periods", "10"]) == 0
+    assert figures(capsys.readouterr().out)["gain_db"] == pytest.approx(20.0, abs=0.01)
