@@ -395,3 +395,11 @@ C {sg13g2_pr/cap_cpara.sym} 3000 1500 0 0 {name=CWB model=cparasitic C=10f spice
 C {lab_pin.sym} 3000 1470 0 1 {name=p260 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 3000 1530 0 1 {name=p261 sig_type=std_logic lab=VSS}
 T {estimated wire load} 3040 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CD2 model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1670 0 1 {name=p262 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 200 1730 0 1 {name=p263 sig_type=std_logic lab=VSS}
+T {1 pF makes D2 dominant in the MG2F loop} 240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CN1 model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1670 0 1 {name=p264 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} 600 1730 0 1 {name=p265 sig_type=std_logic lab=VSS}
+T {1 pF makes N1D dominant in the MGF loop} 640 1740 0 0 0.2 0.2 {}

@@ -151,3 +151,11 @@ C {sg13g2_pr/cap_cpara.sym} 3000 500 0 0 {name=CWL model=cparasitic C=10f spicep
 C {lab_pin.sym} 3000 470 0 1 {name=p96 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 3000 530 0 1 {name=p97 sig_type=std_logic lab=VSS}
 T {estimated wire load} 3040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=CD2 model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 1 {name=p98 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 200 730 0 1 {name=p99 sig_type=std_logic lab=VSS}
+T {1 pF makes D2 dominant in the MG2F loop} 240 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CN1 model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 670 0 1 {name=p100 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} 600 730 0 1 {name=p101 sig_type=std_logic lab=VSS}
+T {1 pF makes N1D dominant in the MGF loop} 640 740 0 0 0.2 0.2 {}
