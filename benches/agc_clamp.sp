@@ -34,17 +34,24 @@ xload_iq_8 iq_8 iq_8 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 * neighbour-like load on the envelope copy
 xload_env env_out env_out 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 
+* Tighten abstol and gmin, because the defaults of 1 pA and 1 pS are a large
+* part of the 25 pA currents on the envelope capacitor.
+.option abstol=1e-14 gmin=1e-14
+
 .control
 set num_threads=1
 save @n.xdut.xlowpass.xmclamp_bot.nsg13_lv_pmos[ide] @n.xdut.xlowpass.xmpush.nsg13_lv_pmos[ids] @n.xdut.xlowpass.xmlog_charge.nsg13_lv_pmos[ids] @n.xdut.xlowpass.xmlog_ref.nsg13_lv_pmos[ids] v(xdut.xlowpass.env_cap)
-echo "holding the idle state for 20 ms"
-tran 10u 20m
+* Hold the rest state for 300 ms and average the last 50 ms. The operating point
+* leaves env_cap a few millivolts off, and with a 50 ms envelope time constant its
+* settling current would otherwise read as leakage.
+echo "holding the idle state for 300 ms"
+tran 100u 300m 0 200u
 
-* average the last 10 ms
-meas tran clamp_off avg @n.xdut.xlowpass.xmclamp_bot.nsg13_lv_pmos[ide] from=10m to=20m
-meas tran push avg @n.xdut.xlowpass.xmpush.nsg13_lv_pmos[ids] from=10m to=20m
-meas tran charge avg @n.xdut.xlowpass.xmlog_charge.nsg13_lv_pmos[ids] from=10m to=20m
-meas tran reference avg @n.xdut.xlowpass.xmlog_ref.nsg13_lv_pmos[ids] from=10m to=20m
+* average the last 50 ms
+meas tran clamp_off avg @n.xdut.xlowpass.xmclamp_bot.nsg13_lv_pmos[ide] from=250m to=300m
+meas tran push avg @n.xdut.xlowpass.xmpush.nsg13_lv_pmos[ids] from=250m to=300m
+meas tran charge avg @n.xdut.xlowpass.xmlog_charge.nsg13_lv_pmos[ids] from=250m to=300m
+meas tran reference avg @n.xdut.xlowpass.xmlog_ref.nsg13_lv_pmos[ids] from=250m to=300m
 
 * Charge balance on env_cap: whatever the channel currents leave unbalanced is leakage.
 let clamp_pa = abs(clamp_off) * 1e12

@@ -38,6 +38,10 @@ xload_iq_8 iq_8 iq_8 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 vsense_env env_out load_env 0
 xload_env load_env load_env 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 
+* Tighten abstol and gmin, because the defaults of 1 pA and 1 pS are a large
+* part of the 25 pA currents on the envelope capacitor.
+.option abstol=1e-14 gmin=1e-14
+
 .control
 set num_threads=1
 save i(vsense_env) i(vsense_iq_1)
@@ -62,6 +66,12 @@ foreach amplitude 20 80 160 400
   let level = start_$amplitude + 0.632 * (final_$amplitude - start_$amplitude)
   meas tran rise_$amplitude when i(vsense_env)=level rise=1
 
+  * time constant from the 30% and 80% points, clear of the release delay
+  let level_low = start_$amplitude + 0.3 * (final_$amplitude - start_$amplitude)
+  let level_high = start_$amplitude + 0.8 * (final_$amplitude - start_$amplitude)
+  meas tran low_$amplitude when i(vsense_env)=level_low rise=1
+  meas tran high_$amplitude when i(vsense_env)=level_high rise=1
+
   * rectified mean of sqrt(i^2 + (2 IBE)^2) for this tone
   let tone = $amplitude * 1e-9 * sin(phase)
   let rectified = mean(sqrt(tone * tone + 1e-16))
@@ -70,6 +80,11 @@ foreach amplitude 20 80 160 400
   let ripple = (top_$amplitude - bottom_$amplitude) / final_$amplitude * 100
   let drift = abs(final_$amplitude / before_$amplitude - 1) * 100
   let tau = (rise_$amplitude - 5e-3) * 1e3
+  let tau_fit = (high_$amplitude - low_$amplitude) / ln(0.7 / 0.2) * 1e3
+  let delay = (low_$amplitude - 5e-3) * 1e3 - tau_fit * ln(1 / 0.7)
+  if delay < 0
+    let delay = 0
+  end
   let gain = final_$amplitude / rectified
   let q_ratio = iq_$amplitude / i0
   echo "env_na_$amplitude = $&env_na"
@@ -77,6 +92,8 @@ foreach amplitude 20 80 160 400
   echo "ripple_pct_$amplitude = $&ripple"
   echo "drift_pct_$amplitude = $&drift"
   echo "tau_ms_$amplitude = $&tau"
+  echo "tau_fit_ms_$amplitude = $&tau_fit"
+  echo "delay_ms_$amplitude = $&delay"
   echo "iq_ratio_$amplitude = $&q_ratio"
 end
 .endc

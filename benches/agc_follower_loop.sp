@@ -16,7 +16,7 @@ xload_env env_out env_out 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 * Keep sizes equal to MLOG_REF, MREF_CASC, MREF_FOLLOW, CREF, MLOG_OUT and MLOG_COPY.
 vcap cap_node 0 1.04
 xreference replica_mid replica_ref cap_node cap_node sg13_lv_pmos w=1u l=2u ng=1 m=1
-xcascode replica_drain replica_drain replica_mid vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+xcascode replica_drain replica_drain replica_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 isink replica_drain 0 30p
 xcref vdd replica_drain cap_cmim w=26u l=26u m=1
 xfollow 0 replica_gate replica_ref replica_ref sg13_lv_pmos w=0.15u l=10u ng=1 m=1
@@ -30,6 +30,10 @@ xload_copy load_copy load_copy 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 lbreak replica_drain replica_gate 1e15
 cinject replica_gate injection 1
 vinject injection 0 dc 0 ac 1
+
+* Tighten abstol and gmin, because the defaults of 1 pA and 1 pS are a large
+* part of the 25 pA currents on the envelope capacitor.
+.option abstol=1e-14 gmin=1e-14
 
 .control
 set num_threads=1

@@ -35,6 +35,10 @@ xload_iq_8 iq_8 iq_8 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 * neighbour-like load on the envelope copy
 xload_env env_out env_out 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 
+* Tighten abstol and gmin, because the defaults of 1 pA and 1 pS are a large
+* part of the 25 pA currents on the envelope capacitor.
+.option abstol=1e-14 gmin=1e-14
+
 .control
 set num_threads=1
 save i(vdd_detector) i(vdd_control)

@@ -43,6 +43,10 @@ xload_iq_8 load_iq_8 load_iq_8 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 vsense_env env_out load_env 0
 xload_env load_env load_env 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=8
 
+* Tighten abstol and gmin, because the defaults of 1 pA and 1 pS are a large
+* part of the 25 pA currents on the envelope capacitor.
+.option abstol=1e-14 gmin=1e-14
+
 .control
 set num_threads=1
 save v(vdd) v(ienv) i(vsense_iq_1) i(vsense_iq_2) i(vsense_iq_3) i(vsense_iq_4) i(vsense_iq_5) i(vsense_iq_6) i(vsense_iq_7) i(vsense_iq_8) i(vsense_env) @n.xdut.xcontrol.xmplus_top.nsg13_lv_pmos[ids] @n.xdut.xcontrol.xmminus_top.nsg13_lv_pmos[ids]

@@ -1,5 +1,5 @@
 Whole channel with its wake sequencer, 10 nA tone at the centre frequency
-.param vdda_start={vdd} ramp=1u vrest=0.5 tone_amp=10n tone_freq=1097 tone_start=0
+.param vdda_start={vdd} ramp=1u tone_amp=10n tone_freq=1097 tone_start=0
 .param period=30.517578u t_en=100.3u
 .include $ROOT/benches/fixture.spice
 
@@ -30,13 +30,6 @@ ato_analog [clamp_d mute_d ready_d] [CLAMP MUTE READY] to_analog
 
 .control
 set num_threads=1
-
-* return the source to the input pin's rest voltage
-op
-let found = v(iin)
-echo "vrest_v = $&found"
-alterparam vrest = $&found
-reset
 
 * wake up with the tone present and keep running after READY
 save v(ready) v(mute) i(vsense)

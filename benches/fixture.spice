@@ -1,5 +1,5 @@
 * Channel fixture for the benches
-* The deck sets vdda_start, ramp, vrest, tone_amp, tone_freq and tone_start before
+* The deck sets vdda_start, ramp, tone_amp, tone_freq and tone_start before
 * including this file, and drives EN, CLAMP and MUTE itself (benches/controls.spice or
 * the sequencer).
 .include $ROOT/spice/channel.spice
@@ -9,7 +9,12 @@ vdda VDDA 0 pwl(0 {vdda_start} {ramp} {vdd})
 vddd VDDD 0 {vddd}
 
 * Norton source at the input, returned to the pin's rest voltage
-vreturn return 0 {vrest}
+* A slow noiseless servo (10 ms) holds the return at the pin's own DC level, as a
+* preamplifier's output bias would, so the source carries no standing current.
+esense sensed 0 IIN 0 1
+rservo sensed rest 10meg noisy=0
+cservo rest 0 1n
+ereturn return 0 rest 0 1
 rsource IIN return 100meg
 csource IIN return 2p
 isource return IIN dc 0 ac 1 sin(0 {tone_amp} {tone_freq} {tone_start})

@@ -2,7 +2,7 @@ Quiescent power after wake-up, no input
 * The run starts in the released state that the sequencer leaves, enabled, with the
 * envelope free and the output live.
 .param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_start=0 clamp_off=1 mute_start=0 mute_off=1
-.param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.param tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 

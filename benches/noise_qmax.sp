@@ -1,19 +1,11 @@
 Input-referred noise at Q-max, envelope clamped
 .param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=1 mute_start=0 mute_off=1
-.param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.param tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 
 .control
 set num_threads=1
-
-* return the source to the input pin's rest voltage
-op
-let found = v(iin)
-echo "vrest_v = $&found"
-alterparam vrest = $&found
-reset
-op
 
 * output noise at the stimulator mirror, input-referred to the source current
 noise v(load) isource dec 200 100 10k

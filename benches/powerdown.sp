@@ -1,6 +1,6 @@
 Analog supply current in power-down
 .param vdda_start={vdd} ramp=1u en_start=0 en_on=1 clamp_start={vddd} clamp_off=1 mute_start={vddd} mute_off=1
-.param vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.param tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 

@@ -1,6 +1,6 @@
 Reference start-up on a 10 ms supply ramp with enable high
 .param vdda_start=0 ramp=10m en_start={vddd} en_on=1 clamp_start={vddd} clamp_off=1
-.param mute_start={vddd} mute_off=1 vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.param mute_start={vddd} mute_off=1 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 

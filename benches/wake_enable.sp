@@ -1,6 +1,6 @@
 Bias settling after enable, envelope clamped and output muted
 .param vdda_start={vdd} ramp=1u en_start=0 en_on=0.2m clamp_start={vddd} clamp_off=1
-.param mute_start={vddd} mute_off=1 vrest=0.5 tone_amp=0 tone_freq=1097 tone_start=0
+.param mute_start={vddd} mute_off=1 tone_amp=0 tone_freq=1097 tone_start=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 

@@ -203,10 +203,10 @@ def resonance(frequency, response):
     return peak_frequency, peak, float(high - low)
 
 
-def ring_quality(time, signal, start, stop, order=0):
+def ring_quality(time, signal, start, stop, order=0, origin=0.0):
     """Quality factor of a decaying ring from its peaks between start and stop.
 
-    The peaks of |signal| are fitted by ln p = a + order ln t - sigma t, and the
+    The peaks of |signal| are fitted by ln p = a + order ln(t - origin) - sigma t, and the
     ring frequency comes from the zero crossings, so Q = w0 / (2 sigma) with
     w0 the undamped frequency. A ring that grows gives sigma <= 0.
     """
@@ -233,7 +233,9 @@ def ring_quality(time, signal, start, stop, order=0):
     if np.any(peaks <= 0):
         raise MeasurementError("a ring cycle has no amplitude")
 
-    level = np.log(peaks) - order * np.log(peaks_time)
+    if np.any(peaks_time <= origin):
+        raise MeasurementError("the ring window starts before its origin")
+    level = np.log(peaks) - order * np.log(peaks_time - origin)
     slope = np.polyfit(peaks_time, level, 1)[0]
     sigma = -slope
     damped = 2 * np.pi * frequency

@@ -101,7 +101,7 @@ def peak(args):
 def ring(args):
     vectors = load(args.raw, ["time", args.signal])
     quality, frequency, sigma = measure.ring_quality(
-        vectors["time"], vectors[args.signal], args.start, args.stop, args.order)
+        vectors["time"], vectors[args.signal], args.start, args.stop, args.order, args.origin)
     report("ring_hz", frequency)
     report("ring_decay_per_s", sigma)
     if sigma <= 0:
@@ -196,6 +196,7 @@ def main(argv=None):
     command.add_argument("--start", type=float, required=True)
     command.add_argument("--stop", type=float, required=True)
     command.add_argument("--order", type=int, default=0)
+    command.add_argument("--origin", type=float, default=0.0)
     command.add_argument("--name", default="q")
     command.set_defaults(run=ring)
 

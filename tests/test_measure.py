@@ -223,3 +223,21 @@ def test_drift_of_a_ramp_under_ripple():
     time = np.linspace(0, 12 / F0, 24001)
     signal = 100e-9 * (1 + 0.01 * time * F0 / 10) * (1 + 0.05 * np.sin(4 * np.pi * F0 * time))
     assert measure.drift_percent(time, signal, F0, 10) == pytest.approx(100 * 0.009 / 1.0025, rel=1e-3)
+
+
+def test_ring_quality_of_four_equal_pole_pairs():
+    from scipy import signal as scipy_signal
+    centre, quality = 1060.0, 8.0
+    w0 = 2 * np.pi * centre
+    section = ([w0 ** 2], [1, w0 / quality, w0 ** 2])
+    numerator, denominator = [1.0], [1.0]
+    for _ in range(4):
+        numerator = np.polymul(numerator, section[0])
+        denominator = np.polymul(denominator, section[1])
+    time = np.linspace(0, 25e-3, 250001)
+    _, response = scipy_signal.impulse((numerator, denominator), T=time)
+    shifted = np.interp(time - 1e-3, time, response, left=0.0)
+    found, _, _ = measure.ring_quality(time, shifted, 8e-3, 25e-3, order=3, origin=1e-3)
+    assert found == pytest.approx(quality, rel=0.03)
+    plain, _, _ = measure.ring_quality(time, shifted, 8e-3, 25e-3)
+    assert plain > 1.3 * quality

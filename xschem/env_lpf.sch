@@ -53,13 +53,13 @@ C {lab_pin.sym} 420 230 2 0 {name=l33 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 420 170 2 0 {name=l34 sig_type=std_logic lab=env_cap}
 C {lab_pin.sym} 420 200 2 0 {name=l35 sig_type=std_logic lab=env_cap}
 T {same as MLOG_CHARGE} 470 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MCHARGE_CASC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MCHARGE_CASC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=ref_drain}
 C {lab_pin.sym} 20 430 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 370 2 0 {name=l38 sig_type=std_logic lab=charge_drain}
 C {lab_pin.sym} 20 400 2 0 {name=l39 sig_type=std_logic lab=VDD}
-T {same as MREF_CASC: equal VSD on both} 70 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MREF_CASC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MREF_CASC, shortest L for the release slew at ff_hot} 70 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MREF_CASC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 200 0 0 {name=l40 sig_type=std_logic lab=ref_drain}
 C {lab_pin.sym} 2420 230 2 0 {name=l41 sig_type=std_logic lab=ref_drain}
 C {lab_pin.sym} 2420 170 2 0 {name=l42 sig_type=std_logic lab=ref_mid}
@@ -93,85 +93,37 @@ C {lab_pin.sym} 820 30 2 0 {name=l59 sig_type=std_logic lab=ENV_OUT}
 C {lab_pin.sym} 820 -30 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 2 0 {name=l61 sig_type=std_logic lab=VDD}
 T {envelope copy for neighbours} 870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MBIAS_IN l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l62 sig_type=std_logic lab=bias_gate}
-C {lab_pin.sym} 20 1070 2 0 {name=l63 sig_type=std_logic lab=bias_gate}
-C {lab_pin.sym} 20 1130 2 0 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1100 2 0 {name=l65 sig_type=std_logic lab=VSS}
-T {ILPF diode} 70 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MBIAS_INC l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l66 sig_type=std_logic lab=ILPF}
-C {lab_pin.sym} 20 970 2 0 {name=l67 sig_type=std_logic lab=ILPF}
-C {lab_pin.sym} 20 1030 2 0 {name=l68 sig_type=std_logic lab=bias_gate}
-C {lab_pin.sym} 20 1000 2 0 {name=l69 sig_type=std_logic lab=VSS}
-T {cascode diode on top} 70 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MBIAS_OUT l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1100 0 0 {name=l70 sig_type=std_logic lab=bias_gate}
-C {lab_pin.sym} 420 1070 2 0 {name=l71 sig_type=std_logic lab=bias_out_mid}
-C {lab_pin.sym} 420 1130 2 0 {name=l72 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1100 2 0 {name=l73 sig_type=std_logic lab=VSS}
-T {unit copy of ILPF} 470 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MBIAS_OUTC l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=l74 sig_type=std_logic lab=ILPF}
-C {lab_pin.sym} 420 970 2 0 {name=l75 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 420 1030 2 0 {name=l76 sig_type=std_logic lab=bias_out_mid}
-C {lab_pin.sym} 420 1000 2 0 {name=l77 sig_type=std_logic lab=VSS}
-T {cascode holds VDS at the diode's} 470 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBIAS_P l=20u w=0.15u ng=1 m=280 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBIAS_P l=20u w=0.15u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 800 0 0 {name=l78 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 820 830 2 0 {name=l79 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 820 770 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 800 2 0 {name=l81 sig_type=std_logic lab=VDD}
-T {280 units: 18 pA per unit} 870 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MBIAS_PN l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 800 0 0 {name=l82 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1220 830 2 0 {name=l83 sig_type=std_logic lab=bias_n}
-C {lab_pin.sym} 1220 770 2 0 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 800 2 0 {name=l85 sig_type=std_logic lab=VDD}
-T {one unit} 1270 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MBIAS_N l=500u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1100 0 0 {name=l86 sig_type=std_logic lab=bias_n}
-C {lab_pin.sym} 1220 1070 2 0 {name=l87 sig_type=std_logic lab=bias_n}
-C {lab_pin.sym} 1220 1130 2 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1100 2 0 {name=l89 sig_type=std_logic lab=VSS}
-T {smallest W/L: still 5x at ff_hot} 1270 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MREF_SINK l=500u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 400 0 0 {name=l90 sig_type=std_logic lab=bias_n}
-C {lab_pin.sym} 420 370 2 0 {name=l91 sig_type=std_logic lab=ref_drain}
-C {lab_pin.sym} 420 430 2 0 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 400 2 0 {name=l93 sig_type=std_logic lab=VSS}
-T {I_ref, sets the corner} 470 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MPUSH_N l=500u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1100 0 0 {name=l94 sig_type=std_logic lab=bias_n}
-C {lab_pin.sym} 1620 1070 2 0 {name=l95 sig_type=std_logic lab=push_p}
-C {lab_pin.sym} 1620 1130 2 0 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1100 2 0 {name=l97 sig_type=std_logic lab=VSS}
-T {2 I_ref with the same error} 1670 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPUSH_P l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 units on the 1/8 tap} 870 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPUSH_P l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 800 0 0 {name=l98 sig_type=std_logic lab=push_p}
 C {lab_pin.sym} 1620 830 2 0 {name=l99 sig_type=std_logic lab=push_p}
 C {lab_pin.sym} 1620 770 2 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 800 2 0 {name=l101 sig_type=std_logic lab=VDD}
-T {push master} 1670 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPUSH l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {push master, 12 um2: 2% match, little gate current} 1670 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPUSH l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l102 sig_type=std_logic lab=push_p}
 C {lab_pin.sym} 820 430 2 0 {name=l103 sig_type=std_logic lab=env_cap}
 C {lab_pin.sym} 820 370 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 400 2 0 {name=l105 sig_type=std_logic lab=VDD}
 T {2 I_ref into the capacitor} 870 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MCLAMP_TOP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MCLAMP_TOP l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l106 sig_type=std_logic lab=CLAMPB_A}
 C {lab_pin.sym} 1220 230 2 0 {name=l107 sig_type=std_logic lab=clamp_mid1}
 C {lab_pin.sym} 1220 170 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 200 2 0 {name=l109 sig_type=std_logic lab=VDD}
 T {three long devices in series} 1270 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MCLAMP_MID l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MCLAMP_MID l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l110 sig_type=std_logic lab=CLAMPB_A}
 C {lab_pin.sym} 1220 330 2 0 {name=l111 sig_type=std_logic lab=clamp_mid2}
 C {lab_pin.sym} 1220 270 2 0 {name=l112 sig_type=std_logic lab=clamp_mid1}
 C {lab_pin.sym} 1220 300 2 0 {name=l113 sig_type=std_logic lab=VDD}
-T {stack keeps ff_hot leakage low} 1270 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MCLAMP_BOT l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 um: 0.4 pA off at ff_hot} 1270 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MCLAMP_BOT l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 {name=l114 sig_type=std_logic lab=CLAMPB_A}
 C {lab_pin.sym} 1220 430 2 0 {name=l115 sig_type=std_logic lab=env_cap}
 C {lab_pin.sym} 1220 370 2 0 {name=l116 sig_type=std_logic lab=clamp_mid2}
@@ -189,4 +141,154 @@ C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWIRE_ENV model=cparasitic C=20f 
 C {lab_pin.sym} 2200 670 0 0 {name=l122 sig_type=std_logic lab=ENV}
 C {lab_pin.sym} 2200 730 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {wire load estimate} 2240 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MLPF_DIODE l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l124 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 20 1770 2 0 {name=l125 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 20 1830 2 0 {name=l126 sig_type=std_logic lab=ladder_mid_0}
+C {lab_pin.sym} 20 1800 2 0 {name=l127 sig_type=std_logic lab=VSS}
+T {ILPF diode, half of the ladder} 50 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MSHUNT_0 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=l128 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 20 1870 2 0 {name=l129 sig_type=std_logic lab=ladder_mid_0}
+C {lab_pin.sym} 20 1930 2 0 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1900 2 0 {name=l131 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 50 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MSERIES_1 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=l132 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 220 2070 2 0 {name=l133 sig_type=std_logic lab=ladder_1}
+C {lab_pin.sym} 220 2130 2 0 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 2100 2 0 {name=l135 sig_type=std_logic lab=VSS}
+T {R: halves the current} 250 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MLPF_DIODE1 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 0 {name=l136 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 420 1770 2 0 {name=l137 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 420 1830 2 0 {name=l138 sig_type=std_logic lab=ladder_mid_1}
+C {lab_pin.sym} 420 1800 2 0 {name=l139 sig_type=std_logic lab=VSS}
+T {ILPF diode, a quarter} 450 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MSHUNT_1 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1900 0 0 {name=l140 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 420 1870 2 0 {name=l141 sig_type=std_logic lab=ladder_mid_1}
+C {lab_pin.sym} 420 1930 2 0 {name=l142 sig_type=std_logic lab=ladder_1}
+C {lab_pin.sym} 420 1900 2 0 {name=l143 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 450 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MSERIES_2 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2100 0 0 {name=l144 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 620 2070 2 0 {name=l145 sig_type=std_logic lab=ladder_2}
+C {lab_pin.sym} 620 2130 2 0 {name=l146 sig_type=std_logic lab=ladder_1}
+C {lab_pin.sym} 620 2100 2 0 {name=l147 sig_type=std_logic lab=VSS}
+T {R: halves the current} 650 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MFOLLOW_TAP l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1800 0 0 {name=l148 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 820 1770 2 0 {name=l149 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 820 1830 2 0 {name=l150 sig_type=std_logic lab=ladder_mid_2}
+C {lab_pin.sym} 820 1800 2 0 {name=l151 sig_type=std_logic lab=VSS}
+T {1/8 to the follower master} 850 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MSHUNT_2 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1900 0 0 {name=l152 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 820 1870 2 0 {name=l153 sig_type=std_logic lab=ladder_mid_2}
+C {lab_pin.sym} 820 1930 2 0 {name=l154 sig_type=std_logic lab=ladder_2}
+C {lab_pin.sym} 820 1900 2 0 {name=l155 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 850 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MSERIES_3 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2100 0 0 {name=l156 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1020 2070 2 0 {name=l157 sig_type=std_logic lab=ladder_3}
+C {lab_pin.sym} 1020 2130 2 0 {name=l158 sig_type=std_logic lab=ladder_2}
+C {lab_pin.sym} 1020 2100 2 0 {name=l159 sig_type=std_logic lab=VSS}
+T {R: halves the current} 1050 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MDUMP3 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1800 0 0 {name=l160 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1220 1770 2 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1830 2 0 {name=l162 sig_type=std_logic lab=ladder_mid_3}
+C {lab_pin.sym} 1220 1800 2 0 {name=l163 sig_type=std_logic lab=VSS}
+T {1/16 dumped} 1250 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MSHUNT_3 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1900 0 0 {name=l164 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1220 1870 2 0 {name=l165 sig_type=std_logic lab=ladder_mid_3}
+C {lab_pin.sym} 1220 1930 2 0 {name=l166 sig_type=std_logic lab=ladder_3}
+C {lab_pin.sym} 1220 1900 2 0 {name=l167 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 1250 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=MSERIES_4 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2100 0 0 {name=l168 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1420 2070 2 0 {name=l169 sig_type=std_logic lab=ladder_4}
+C {lab_pin.sym} 1420 2130 2 0 {name=l170 sig_type=std_logic lab=ladder_3}
+C {lab_pin.sym} 1420 2100 2 0 {name=l171 sig_type=std_logic lab=VSS}
+T {R: halves the current} 1450 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MDUMP4 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1800 0 0 {name=l172 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1620 1770 2 0 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1830 2 0 {name=l174 sig_type=std_logic lab=ladder_mid_4}
+C {lab_pin.sym} 1620 1800 2 0 {name=l175 sig_type=std_logic lab=VSS}
+T {1/32 dumped} 1650 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1900 0 0 {name=MSHUNT_4 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1900 0 0 {name=l176 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1620 1870 2 0 {name=l177 sig_type=std_logic lab=ladder_mid_4}
+C {lab_pin.sym} 1620 1930 2 0 {name=l178 sig_type=std_logic lab=ladder_4}
+C {lab_pin.sym} 1620 1900 2 0 {name=l179 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 1650 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MSERIES_5 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2100 0 0 {name=l180 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 1820 2070 2 0 {name=l181 sig_type=std_logic lab=ladder_5}
+C {lab_pin.sym} 1820 2130 2 0 {name=l182 sig_type=std_logic lab=ladder_4}
+C {lab_pin.sym} 1820 2100 2 0 {name=l183 sig_type=std_logic lab=VSS}
+T {R: halves the current} 1850 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MDUMP5 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 0 {name=l184 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2020 1770 2 0 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1830 2 0 {name=l186 sig_type=std_logic lab=ladder_mid_5}
+C {lab_pin.sym} 2020 1800 2 0 {name=l187 sig_type=std_logic lab=VSS}
+T {1/64 dumped} 2050 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MSHUNT_5 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1900 0 0 {name=l188 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2020 1870 2 0 {name=l189 sig_type=std_logic lab=ladder_mid_5}
+C {lab_pin.sym} 2020 1930 2 0 {name=l190 sig_type=std_logic lab=ladder_5}
+C {lab_pin.sym} 2020 1900 2 0 {name=l191 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 2050 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2100 0 0 {name=MSERIES_6 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 2100 0 0 {name=l192 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2220 2070 2 0 {name=l193 sig_type=std_logic lab=ladder_6}
+C {lab_pin.sym} 2220 2130 2 0 {name=l194 sig_type=std_logic lab=ladder_5}
+C {lab_pin.sym} 2220 2100 2 0 {name=l195 sig_type=std_logic lab=VSS}
+T {R: halves the current} 2250 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MPUSH_N l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1800 0 0 {name=l196 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2420 1770 2 0 {name=l197 sig_type=std_logic lab=push_p}
+C {lab_pin.sym} 2420 1830 2 0 {name=l198 sig_type=std_logic lab=ladder_mid_6}
+C {lab_pin.sym} 2420 1800 2 0 {name=l199 sig_type=std_logic lab=VSS}
+T {1/128: 2 I_ref to the push master} 2450 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MSHUNT_6 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1900 0 0 {name=l200 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2420 1870 2 0 {name=l201 sig_type=std_logic lab=ladder_mid_6}
+C {lab_pin.sym} 2420 1930 2 0 {name=l202 sig_type=std_logic lab=ladder_6}
+C {lab_pin.sym} 2420 1900 2 0 {name=l203 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 2450 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2100 0 0 {name=MSERIES_7 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 2100 0 0 {name=l204 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2620 2070 2 0 {name=l205 sig_type=std_logic lab=ladder_7}
+C {lab_pin.sym} 2620 2130 2 0 {name=l206 sig_type=std_logic lab=ladder_6}
+C {lab_pin.sym} 2620 2100 2 0 {name=l207 sig_type=std_logic lab=VSS}
+T {R: halves the current} 2650 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MREF_SINK l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1800 0 0 {name=l208 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2820 1770 2 0 {name=l209 sig_type=std_logic lab=ref_drain}
+C {lab_pin.sym} 2820 1830 2 0 {name=l210 sig_type=std_logic lab=ladder_mid_7}
+C {lab_pin.sym} 2820 1800 2 0 {name=l211 sig_type=std_logic lab=VSS}
+T {1/256: I_ref, sets the corner} 2850 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1900 0 0 {name=MSHUNT_7 l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1900 0 0 {name=l212 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 2820 1870 2 0 {name=l213 sig_type=std_logic lab=ladder_mid_7}
+C {lab_pin.sym} 2820 1930 2 0 {name=l214 sig_type=std_logic lab=ladder_7}
+C {lab_pin.sym} 2820 1900 2 0 {name=l215 sig_type=std_logic lab=VSS}
+T {second half of the 2R leg} 2850 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MTERM_TOP l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1800 0 0 {name=l216 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 3220 1770 2 0 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 1830 2 0 {name=l218 sig_type=std_logic lab=ladder_end}
+C {lab_pin.sym} 3220 1800 2 0 {name=l219 sig_type=std_logic lab=VSS}
+T {terminating 2R, dumped} 3250 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1900 0 0 {name=MTERM l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1900 0 0 {name=l220 sig_type=std_logic lab=ILPF}
+C {lab_pin.sym} 3220 1870 2 0 {name=l221 sig_type=std_logic lab=ladder_end}
+C {lab_pin.sym} 3220 1930 2 0 {name=l222 sig_type=std_logic lab=ladder_7}
+C {lab_pin.sym} 3220 1900 2 0 {name=l223 sig_type=std_logic lab=VSS}
+T {equal units: ratio by count} 3250 1890 0 0 0.2 0.2 {}
 T {Envelope lowpass} 0 -200 0 0 0.6 0.6 {}

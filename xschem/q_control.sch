@@ -228,14 +228,26 @@ C {lab_pin.sym} 420 530 2 0 {name=l154 sig_type=std_logic lab=i0c_out_mid}
 C {lab_pin.sym} 420 500 2 0 {name=l155 sig_type=std_logic lab=VSS}
 T {cascode holds VDS at the diode's} 470 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MTAIL_IN l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1100 0 0 {name=l156 sig_type=std_logic lab=ITAIL}
-C {lab_pin.sym} 2820 1070 2 0 {name=l157 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2780 1100 0 0 {name=l156 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 2820 1070 2 0 {name=l157 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 2820 1130 2 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 1100 2 0 {name=l159 sig_type=std_logic lab=VSS}
 T {ITAIL diode} 2870 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MTAIL_INC l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1000 0 0 {name=l244 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2820 970 2 0 {name=l245 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2820 1030 2 0 {name=l246 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 2820 1000 2 0 {name=l247 sig_type=std_logic lab=VSS}
+T {short cascode: little gate on ITAIL} 2870 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1000 0 0 {name=MTAIL_OUTC l=20u w=0.15u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1000 0 0 {name=l248 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 3220 970 2 0 {name=l249 sig_type=std_logic lab=pair}
+C {lab_pin.sym} 3220 1030 2 0 {name=l250 sig_type=std_logic lab=tail_out_mid}
+C {lab_pin.sym} 3220 1000 2 0 {name=l251 sig_type=std_logic lab=VSS}
+T {equal VDS on the tail copy at ff_hot} 3270 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1100 0 0 {name=MTAIL_OUT l=100u w=0.15u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 1100 0 0 {name=l160 sig_type=std_logic lab=ITAIL}
-C {lab_pin.sym} 3220 1070 2 0 {name=l161 sig_type=std_logic lab=pair}
+C {lab_pin.sym} 3180 1100 0 0 {name=l160 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 3220 1070 2 0 {name=l161 sig_type=std_logic lab=tail_out_mid}
 C {lab_pin.sym} 3220 1130 2 0 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 1100 2 0 {name=l163 sig_type=std_logic lab=VSS}
 T {tail 9 ITAIL = 4.5 x 7/8 I0} 3270 1090 0 0 0.2 0.2 {}
@@ -245,7 +257,7 @@ C {lab_pin.sym} 820 170 2 0 {name=l165 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 820 230 2 0 {name=l166 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 820 200 2 0 {name=l167 sig_type=std_logic lab=VSS}
 T {IC below 0.1 at 9 nA} 870 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MDUMP l=10u w=0.15u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MDUMP l=30u w=0.45u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 400 0 0 {name=l168 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2420 430 2 0 {name=l169 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2420 370 2 0 {name=l170 sig_type=std_logic lab=VDD}
@@ -257,37 +269,37 @@ C {lab_pin.sym} 1220 170 2 0 {name=l173 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 1220 230 2 0 {name=l174 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1220 200 2 0 {name=l175 sig_type=std_logic lab=VSS}
 T {grows with K, feeds IQ} 1270 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=MOFS_IN l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=MOFS_IN l=200u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 1100 0 0 {name=l176 sig_type=std_logic lab=ofs_gate}
 C {lab_pin.sym} 4020 1070 2 0 {name=l177 sig_type=std_logic lab=ofs_gate}
 C {lab_pin.sym} 4020 1130 2 0 {name=l178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 1100 2 0 {name=l179 sig_type=std_logic lab=VSS}
-T {IOFS diode} 4070 1090 0 0 0.2 0.2 {}
+T {IOFS diode, 60 um2 for 2% match} 4070 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1000 0 0 {name=MOFS_INC l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 1000 0 0 {name=l180 sig_type=std_logic lab=IOFS}
 C {lab_pin.sym} 4020 970 2 0 {name=l181 sig_type=std_logic lab=IOFS}
 C {lab_pin.sym} 4020 1030 2 0 {name=l182 sig_type=std_logic lab=ofs_gate}
 C {lab_pin.sym} 4020 1000 2 0 {name=l183 sig_type=std_logic lab=VSS}
 T {cascode diode on top} 4070 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1100 0 0 {name=MOFS_OUT l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1100 0 0 {name=MOFS_OUT l=200u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 1100 0 0 {name=l184 sig_type=std_logic lab=ofs_gate}
 C {lab_pin.sym} 4420 1070 2 0 {name=l185 sig_type=std_logic lab=ofs_out_mid}
 C {lab_pin.sym} 4420 1130 2 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 1100 2 0 {name=l187 sig_type=std_logic lab=VSS}
-T {IQ floor, 4.5 x I0/8} 4470 1090 0 0 0.2 0.2 {}
+T {IQ floor, 4.5 x I0/8, 60 um2} 4470 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1000 0 0 {name=MOFS_OUTC l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 1000 0 0 {name=l188 sig_type=std_logic lab=IOFS}
 C {lab_pin.sym} 4420 970 2 0 {name=l189 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 4420 1030 2 0 {name=l190 sig_type=std_logic lab=ofs_out_mid}
 C {lab_pin.sym} 4420 1000 2 0 {name=l191 sig_type=std_logic lab=VSS}
 T {cascode holds VDS at the diode's} 4470 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIQ_IN l=10u w=0.15u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIQ_IN l=30u w=0.45u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=l192 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 2820 30 2 0 {name=l193 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 2820 -30 2 0 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 0 2 0 {name=l195 sig_type=std_logic lab=VDD}
-T {nine units, VSG above 4 VT at ff_hot} 2870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MIQ_1 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {nine units of 13.5 um2, VSG above 4 VT at ff_hot} 2870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MIQ_1 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l196 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 3220 30 2 0 {name=l197 sig_type=std_logic lab=IQ_1}
 C {lab_pin.sym} 3220 -30 2 0 {name=l198 sig_type=std_logic lab=VDD}
@@ -297,7 +309,7 @@ C {sg13g2_pr/cap_cpara.sym} 3200 300 0 0 {name=CWIRE_IQ_1 model=cparasitic C=100
 C {lab_pin.sym} 3200 270 0 0 {name=l200 sig_type=std_logic lab=IQ_1}
 C {lab_pin.sym} 3200 330 0 0 {name=l201 sig_type=std_logic lab=VSS}
 T {line to a biquad} 3240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MIQ_2 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MIQ_2 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 0 0 0 {name=l202 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 3620 30 2 0 {name=l203 sig_type=std_logic lab=IQ_2}
 C {lab_pin.sym} 3620 -30 2 0 {name=l204 sig_type=std_logic lab=VDD}
@@ -307,7 +319,7 @@ C {sg13g2_pr/cap_cpara.sym} 3600 300 0 0 {name=CWIRE_IQ_2 model=cparasitic C=100
 C {lab_pin.sym} 3600 270 0 0 {name=l206 sig_type=std_logic lab=IQ_2}
 C {lab_pin.sym} 3600 330 0 0 {name=l207 sig_type=std_logic lab=VSS}
 T {line to a biquad} 3640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MIQ_3 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MIQ_3 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 0 0 0 {name=l208 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 4020 30 2 0 {name=l209 sig_type=std_logic lab=IQ_3}
 C {lab_pin.sym} 4020 -30 2 0 {name=l210 sig_type=std_logic lab=VDD}
@@ -317,7 +329,7 @@ C {sg13g2_pr/cap_cpara.sym} 4000 300 0 0 {name=CWIRE_IQ_3 model=cparasitic C=100
 C {lab_pin.sym} 4000 270 0 0 {name=l212 sig_type=std_logic lab=IQ_3}
 C {lab_pin.sym} 4000 330 0 0 {name=l213 sig_type=std_logic lab=VSS}
 T {line to a biquad} 4040 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MIQ_4 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MIQ_4 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4380 0 0 0 {name=l214 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 4420 30 2 0 {name=l215 sig_type=std_logic lab=IQ_4}
 C {lab_pin.sym} 4420 -30 2 0 {name=l216 sig_type=std_logic lab=VDD}
@@ -327,7 +339,7 @@ C {sg13g2_pr/cap_cpara.sym} 4400 300 0 0 {name=CWIRE_IQ_4 model=cparasitic C=100
 C {lab_pin.sym} 4400 270 0 0 {name=l218 sig_type=std_logic lab=IQ_4}
 C {lab_pin.sym} 4400 330 0 0 {name=l219 sig_type=std_logic lab=VSS}
 T {line to a biquad} 4440 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MIQ_5 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MIQ_5 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 0 0 0 {name=l220 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 4820 30 2 0 {name=l221 sig_type=std_logic lab=IQ_5}
 C {lab_pin.sym} 4820 -30 2 0 {name=l222 sig_type=std_logic lab=VDD}
@@ -337,7 +349,7 @@ C {sg13g2_pr/cap_cpara.sym} 4800 300 0 0 {name=CWIRE_IQ_5 model=cparasitic C=100
 C {lab_pin.sym} 4800 270 0 0 {name=l224 sig_type=std_logic lab=IQ_5}
 C {lab_pin.sym} 4800 330 0 0 {name=l225 sig_type=std_logic lab=VSS}
 T {line to a biquad} 4840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 0 0 0 {name=MIQ_6 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 0 0 0 {name=MIQ_6 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5180 0 0 0 {name=l226 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 5220 30 2 0 {name=l227 sig_type=std_logic lab=IQ_6}
 C {lab_pin.sym} 5220 -30 2 0 {name=l228 sig_type=std_logic lab=VDD}
@@ -347,7 +359,7 @@ C {sg13g2_pr/cap_cpara.sym} 5200 300 0 0 {name=CWIRE_IQ_6 model=cparasitic C=100
 C {lab_pin.sym} 5200 270 0 0 {name=l230 sig_type=std_logic lab=IQ_6}
 C {lab_pin.sym} 5200 330 0 0 {name=l231 sig_type=std_logic lab=VSS}
 T {line to a biquad} 5240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MIQ_7 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MIQ_7 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5580 0 0 0 {name=l232 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 5620 30 2 0 {name=l233 sig_type=std_logic lab=IQ_7}
 C {lab_pin.sym} 5620 -30 2 0 {name=l234 sig_type=std_logic lab=VDD}
@@ -357,7 +369,7 @@ C {sg13g2_pr/cap_cpara.sym} 5600 300 0 0 {name=CWIRE_IQ_7 model=cparasitic C=100
 C {lab_pin.sym} 5600 270 0 0 {name=l236 sig_type=std_logic lab=IQ_7}
 C {lab_pin.sym} 5600 330 0 0 {name=l237 sig_type=std_logic lab=VSS}
 T {line to a biquad} 5640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=MIQ_8 l=10u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=MIQ_8 l=30u w=0.45u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5980 0 0 0 {name=l238 sig_type=std_logic lab=iq}
 C {lab_pin.sym} 6020 30 2 0 {name=l239 sig_type=std_logic lab=IQ_8}
 C {lab_pin.sym} 6020 -30 2 0 {name=l240 sig_type=std_logic lab=VDD}

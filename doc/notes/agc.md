@@ -10,7 +10,7 @@ MUPPER and its copy MCOPY are narrow and long (0.5/10), MLOWER is wide (20/1), a
 
 ## Envelope lowpass
 
-env_lpf is a first-order log-domain lowpass on the capacitor CENV (40 pF of cap_cmim, to VDD). ISUM is copied into the diode MLOG_IN. MLOG_CHARGE draws (ISUM I_ref / ENV) from the capacitor node, MPUSH feeds 2 I_ref into it, and MLOG_REF carries I_ref, so C n VT dENV/dt = I_ref (ISUM - ENV). MLOG_OUT and MLOG_COPY deliver ENV to the Q control and ENV_OUT to the neighbours. MLOG_REF is kept in saturation by the follower MREF_FOLLOW, and equal cascodes give MLOG_CHARGE and MLOG_REF the same drain voltage.
+env_lpf is a first-order log-domain lowpass on the capacitor CENV (40 pF of cap_cmim, to VDD). ISUM is copied into the diode MLOG_IN. MLOG_CHARGE draws (ISUM I_ref / ENV) from the capacitor node, MPUSH feeds 2 I_ref into it, and MLOG_REF carries I_ref, so C n VT dENV/dt = I_ref (ISUM - ENV). MLOG_OUT and MLOG_COPY deliver ENV to the Q control and ENV_OUT to the neighbours. MLOG_REF is kept in saturation by the follower MREF_FOLLOW, and equal cascodes of minimum length give MLOG_CHARGE and MLOG_REF the same drain voltage.
 
 I_ref and 2 I_ref come from an R-2R ladder of 25 equal nMOS units (0.15/50) whose gates all sit on the ILPF input. ILPF flows into the first two taps, which are diode-connected, so the ladder carries 4/3 ILPF. The 1/8 tap feeds the pMOS master MBIAS_P of the follower push, the 1/128 tap (MPUSH_N) feeds the push master MPUSH_P, and the 1/256 tap (MREF_SINK) is I_ref. The remaining taps and the terminating leg go to VDD. In weak inversion the ladder divides by its geometry whatever the threshold, so the sinks no longer depend on how little a single nMOS can carry at VGS = 0. With ILPF = 5 nA, I_ref is 24 pA at tt and ss_cold and 27 pA at ff_hot, and the time constant is about 50 ms at every corner. At tt this is a corner of 3.2 Hz, about f0/345.
 
@@ -55,11 +55,11 @@ The threshold multiplies the loop gain by ENV/(ENV - 26 nA), so the loop is stro
 
 The table below takes the time constant from agc_env (20 nA tone, fitted between 30% and 80% of the rise) and scales L0 by the slope of the measured law between K = 0.25 and 0.5 at each corner.
 
-| Input tone | Q | tt (50.1 ms) | ss_cold (48.7 ms) | ff_hot (51.6 ms) |
+| Input tone | Q | tt (50.1 ms) | ss_cold (48.8 ms) | ff_hot (50.5 ms) |
 |---|---|---|---|---|
-| 0.4 nA | 5.5 | L0 11.8, 53 deg | L0 11.9, 52 deg | L0 11.6, 55 deg |
-| 1 nA | 4.4 | L0 12.6, 57 deg | L0 12.7, 56 deg | L0 12.4, 58 deg |
-| 10 nA | 2.6 | L0 10.2, 75 deg | L0 10.3, 74 deg | L0 10.0, 76 deg |
+| 0.4 nA | 5.5 | L0 11.9, 53 deg | L0 11.9, 52 deg | L0 11.7, 54 deg |
+| 1 nA | 4.4 | L0 12.7, 57 deg | L0 12.7, 56 deg | L0 12.5, 58 deg |
+| 10 nA | 2.6 | L0 10.2, 75 deg | L0 10.2, 75 deg | L0 10.1, 75 deg |
 
 ## Testbenches
 
@@ -83,16 +83,16 @@ All figures are from the schematic netlists under `signoff sim` at the named cor
 | IQ/I0 with the clamp asserted | 0.1229 | 0.1239 | 0.1275 |
 | IQ/I0 at a 600 nA DC envelope input | 0.962 | 0.974 | 0.980 |
 | Largest law error (percent of I0) | 3.13 | 1.98 | 1.35 |
-| Envelope floor (nA) | 9.77 | 9.54 | 12.83 |
-| Envelope with the clamp asserted (nA) | 0.105 | 0.107 | 0.201 |
+| Envelope floor (nA) | 9.78 | 9.54 | 12.86 |
+| Envelope with the clamp asserted (nA) | 0.105 | 0.107 | 0.207 |
 | Input node below VDD at +250 nA (V) | 0.211 | 0.292 | 0.107 |
 | Input node above VSS at -250 nA (V) | 0.544 | 0.374 | 0.726 |
 | Clamp off-current (pA) | 0.012 | 0.001 | 0.377 |
 | Clamp off-current over charging current (%) | 0.05 | 0.01 | 1.44 |
-| Net leakage over charging current (%) | 0.43 | 0.21 | 0.53 |
+| Net leakage over charging current (%) | 0.44 | 0.21 | 0.10 |
 | Charging current at rest (pA) | 25.1 | 25.4 | 26.2 |
-| Follower loop phase margin (deg) | 88.2 | 88.3 | 89.3 |
-| Envelope detector current at rest (nA) | 46.8 | 46.2 | 55.6 |
+| Follower loop phase margin (deg) | 88.2 | 88.3 | 88.6 |
+| Envelope detector current at rest (nA) | 46.9 | 46.2 | 55.7 |
 | Q control current at rest (nA) | 39.8 | 39.8 | 44.3 |
 
 The law points (IQ/I0 at the K read from the stack currents) are:
@@ -110,22 +110,22 @@ The tone results are:
 | Tone | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | 20 nA | envelope (nA) | 16.2 | 15.8 | 19.4 |
-| 20 nA | envelope over rectified mean | 0.963 | 0.943 | 1.154 |
-| 20 nA | time constant, fitted (ms) | 50.1 | 48.7 | 51.6 |
-| 20 nA | time constant, 63% after release (ms) | 51.3 | 49.6 | 64.9 |
-| 20 nA | release delay (ms) | 1.4 | 1.1 | 13.3 |
+| 20 nA | envelope over rectified mean | 0.964 | 0.944 | 1.157 |
+| 20 nA | time constant, fitted (ms) | 50.1 | 48.8 | 50.5 |
+| 20 nA | time constant, 63% after release (ms) | 51.2 | 49.6 | 54.6 |
+| 20 nA | release delay (ms) | 1.3 | 1.1 | 4.3 |
 | 20 nA | IQ/I0 | 0.123 | 0.124 | 0.128 |
-| 80 nA | envelope (nA) | 52.7 | 51.9 | 57.0 |
-| 80 nA | envelope over rectified mean | 1.003 | 0.988 | 1.085 |
-| 80 nA | time constant, fitted (ms) | 47.4 | 45.8 | 49.7 |
-| 80 nA | IQ/I0 | 0.663 | 0.652 | 0.749 |
-| 160 nA | envelope (nA) | 106.3 | 104.7 | 111.7 |
-| 160 nA | envelope over rectified mean | 1.034 | 1.018 | 1.087 |
-| 160 nA | time constant, fitted (ms) | 44.6 | 42.7 | 47.5 |
+| 80 nA | envelope (nA) | 52.7 | 51.9 | 57.3 |
+| 80 nA | envelope over rectified mean | 1.003 | 0.989 | 1.091 |
+| 80 nA | time constant, fitted (ms) | 47.4 | 45.8 | 47.9 |
+| 80 nA | IQ/I0 | 0.664 | 0.653 | 0.753 |
+| 160 nA | envelope (nA) | 106.3 | 104.7 | 112.4 |
+| 160 nA | envelope over rectified mean | 1.034 | 1.018 | 1.094 |
+| 160 nA | time constant, fitted (ms) | 44.6 | 42.7 | 45.3 |
 | 160 nA | IQ/I0 | 0.918 | 0.926 | 0.943 |
-| 400 nA | envelope (nA) | 276.2 | 253.6 | 283.0 |
-| 400 nA | envelope over rectified mean | 1.083 | 0.994 | 1.110 |
-| 400 nA | time constant, fitted (ms) | 39.0 | 34.0 | 43.5 |
+| 400 nA | envelope (nA) | 276.3 | 253.7 | 285.0 |
+| 400 nA | envelope over rectified mean | 1.083 | 0.994 | 1.117 |
+| 400 nA | time constant, fitted (ms) | 38.8 | 34.1 | 40.2 |
 | 400 nA | IQ/I0 | 0.959 | 0.970 | 0.977 |
 
 The ripple stays below 0.02% and the drift over the last 30 ms below 0.011% for every tone and corner.
@@ -144,8 +144,8 @@ The agc_qmax_mismatch row runs agc_law with eight mismatch samples at tt (`signo
 
 ## Known limitations
 
-- After the clamp is released at ff_hot, the envelope waits 13 to 19 ms before it rises. The capacitor must fall about 0.2 V from VDD, and MCHARGE_CASC, whose gate sits on ref_drain, lets only a few hundred picoamps through MLOG_CHARGE there. The same limit slows a large attack at ff_hot. The fitted time constant is not affected.
-- The envelope gain is 0.94 to 0.96 at ss_cold and tt and 1.09 to 1.15 at ff_hot. At ff_hot the last ladder stages lose about 3% of the push-to-reference ratio to gate current, and the rectifier floor is 12.8 nA.
+- After the clamp is released at ff_hot, the envelope waits 4 to 6 ms before it rises (about 1 ms at tt and ss_cold). The capacitor must fall about 0.2 V from VDD, and MCHARGE_CASC, whose gate sits on ref_drain, limits the current of MLOG_CHARGE while the capacitor is near VDD. The same limit slows a large attack at ff_hot. The fitted time constant is not affected.
+- The envelope gain is 0.94 to 0.96 at ss_cold and tt and 1.09 to 1.16 at ff_hot. At ff_hot the last ladder stages lose about 3% of the push-to-reference ratio to gate current, and the rectifier floor is 12.8 nA.
 - Over mismatch the envelope floor spreads from 7.7 to 13.5 nA, because the envelope gain depends on the 2 to 1 ratio of the push and reference taps (0.15/50 units) and on the push mirror. This moves the threshold and the quiet end of the law. Larger ladder units would match better but lose more to gate current at ff_hot.
 - The tail copy is 3% to 4% below nine times ITAIL at every corner, through gate current of its nine 0.15/100 devices. The law error is therefore 3.1% of I0 at tt, and Q-min reads 0.96.
 - The rectifier input leaves only 0.107 V to VDD at +250 nA at ff_hot. The output stage's push device must work with that.
