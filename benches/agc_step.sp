@@ -1,51 +1,18 @@
 AGC step response for a 20 dB step of the centre-frequency tone
 .param vdda_start={vdd} ramp=1u en_start={vddd} en_on=1 clamp_start=0 clamp_off=1
 .param mute_start=0 mute_off=1 tone_amp=1n tone_freq=1097 tone_start=0
-.param envelope_start={vdd - 0.08}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
-.ic v(xdut.xagc.xlowpass.env_cap)={envelope_start}
 
-* the step adds nine times the tone, in phase, after eleven whole periods
-istep return IIN dc 0 sin(0 {9 * tone_amp} {tone_freq} {11 / tone_freq})
+* the step adds nine times the tone, in phase, after 33 whole periods (30.1 ms)
+istep return IIN dc 0 sin(0 {9 * tone_amp} {tone_freq} {33 / tone_freq})
 
 .control
 set num_threads=1
 
-* read the supply for the envelope start
-op
-let supply = v(vdda)
-let start = supply - 0.08
-* start above the settled envelope and extrapolate it to its settled value
-alterparam envelope_start = $&start
-reset
-save v(xdut.xagc.xlowpass.env_cap) @n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids]
-tran 2u 30m 0 2u
-let envelope = abs(@n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids])
-meas tran first find envelope at=10m
-meas tran second find envelope at=20m
-meas tran third find envelope at=30m
-meas tran first_v find v(xdut.xagc.xlowpass.env_cap) at=10m
-meas tran third_v find v(xdut.xagc.xlowpass.env_cap) at=30m
-let ratio = (third - second) / (second - first)
-let target = third
-if ratio > 0 & ratio < 0.9
-  let target = third + (third - second) * ratio / (1 - ratio)
-end
-let settled = third_v
-if abs(first - third) > 1e-3 * third
-  let slope = (third_v - first_v) / ln(first / third)
-  let settled = third_v - slope * ln(target / third)
-end
-let target_na = target * 1e9
-echo "envelope_target_na = $&target_na"
-echo "envelope_start_v = $&settled"
-alterparam envelope_start = $&settled
-reset
-
-* step the tone and record the damping current of the first biquad
+* settle at 1 nA, step to 10 nA and record the damping current of the first biquad
 save @n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_pmos[ids]
-tran 2u 70m 0 2u
+tran 5u 100m 0 5u
 let iq = abs(@n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_pmos[ids])
 write step.raw iq
 .endc
