@@ -3,10 +3,6 @@ Whole channel with its wake sequencer, 10 nA tone at the centre frequency
 .param period=30.517578u t_en=100.3u
 .include $ROOT/benches/fixture.spice
 
-* Backward Euler carries the transient out of power-down, where the second-order gear
-* method stops at the input pin with a time step too small. Its numerical damping is
-* harmless to bias settling but would lower a ring's Q, so tone benches keep gear.
-.option maxord=1
 
 * clock, reset and enable through kit buffers; the clock stops once READY is high
 vclock_drive clock_drive 0 pulse(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
@@ -33,7 +29,7 @@ set num_threads=1
 
 * wake up with the tone present and keep running after READY
 save v(ready) v(mute) i(vsense)
-tran 5u 90m 0 10u
+tran 5u 80m 0 10u
 meas tran ready_at when v(ready)=0.5 rise=1
 let ready_ms = ready_at * 1e3
 echo "ready_ms = $&ready_ms"
