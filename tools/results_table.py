@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Results table for the README from a signoff report"""
-import csv
+"""Results table for the README from a signoff run folder"""
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -18,33 +18,43 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def figure(run, name):
+    """The last value printed under name in a run's logs, or None."""
+    value = None
+    for log in ("run.log", "post.log", "command.log"):
+        path = run / log
+        if path.exists():
+            for found in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M):
+                try:
+                    value = float(found)
+                except ValueError:
+                    pass
+    return value
+
+
 def main(folder="build/signoff/channel", limits="signoff/channel.limits.toml"):
     folder = Path(folder)
     report = json.loads((folder / "report.json").read_text())
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
     rows = tomllib.loads(Path(limits).read_text())["spec"]
 
-    values = {}
-    with open(folder / "spec" / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], {}).setdefault(record["where"], []).append(record)
-
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
-
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Mismatch | Netlist | Status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Mismatch samples | Status |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for row in rows:
-        found = values.get(row["name"], {})
+        bench, name = row["figure"].split(".")
+        runs = folder / "spec" / bench
         cells = []
         for corner in CORNERS:
-            records = found.get(corner, [])
-            cells.append(", ".join(f"{float(r['value']):.4g}" for r in records) or "not run")
-        samples = [float(r["value"]) for where, records in found.items()
-                   if "sample" in where for r in records]
-        spread = f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)})" if samples else ""
-        netlists = sorted({r["netlist"] for records in found.values() for r in records}) or ["none"]
+            wanted = not row.get("samples") and corner in row.get("corners", CORNERS)
+            value = figure(runs / corner, name) if wanted and (runs / corner).is_dir() else None
+            cells.append(f"{value:.4g}" if value is not None else "")
+        samples = [figure(run, name) for run in sorted(runs.glob("tt_sample_*"))] if row.get("samples") else []
+        given = [value for value in samples if value is not None]
+        spread = ""
+        if samples:
+            spread = f"{min(given):.4g} to {max(given):.4g}, {len(given)} of {len(samples)}" if given else f"none of {len(samples)}"
         state = "stretch" if row.get("stretch") else {"pass": "met"}.get(status.get(row["name"]), "pending")
-        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-              + f" | {spread} | {', '.join(netlists)} | {state} |")
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {spread} | {state} |")
 
 
 if __name__ == "__main__":
