@@ -123,8 +123,9 @@ that shows it, and each holds for the design as it stands.
      - For quiet tones the Q law gives an AGC loop gain near 10, so the loop is close to
        instability, and a step that ends at 1 uA cannot show it.
      - high
-     - The envelope corner is set near f0/500 at tt. The corner still moves with the process
-       corner, and steps ending at 0.4 nA and 1 nA are not yet run. Open, and listed.
+     - The envelope corner is set near f0/345 (about 50 ms), which holds within 4% over the
+       three corners. The 1 nA to 10 nA step still overshoots by 27% at tt, and steps ending at
+       0.4 nA and 1 nA are not yet run. Open, and listed.
      - ``agc_step`` (1 nA to 10 nA), ``agc_env``
    * - S4
      - No row measured Q-max, so a filter with the wrong Q, or one that oscillates in

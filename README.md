@@ -18,7 +18,42 @@ This hard macro is one analysis channel of a biomimetic filterbank for a fully i
 
 The table is made by `tools/results_table.py` from the report of the sign-off run named below it. A figure with no value did not run or gave no value there, and every row that is not met stands in `signoff/pending` with its reason. All figures come from schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the behavioural model is not built yet.
 
-RESULTS_TABLE
+It comes from one run of `.ci/run` in a clean clone with an empty HOME, on commit 8056574, whose circuits and benches are those of this commit (2619 s on 8 cores). A corner left blank is one that the row does not name, or one that gave no value.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Status |
+|---|---|---|---|---|---|---|
+| quiescent_power | ≤ 4 uW | 1.009 |  |  |  | met |
+| powerdown_current | ≤ 20 nA |  |  | 6.481 |  | met |
+| bias_settle_enable | ≤ 1 ms | 0.464 |  | 0.4267 |  | pending |
+| bias_settle_supply | ≤ 1 ms | 0.4222 | 0.8566 | 0.1836 |  | met |
+| reference_startup | ≥ 1 nA | 2.096 | 1.729 | 2.746 |  | met |
+| centre_frequency | ≥ 822.75 and ≤ 1371.25 Hz | 1025 |  |  |  | pending |
+| centre_frequency_mismatch | ≥ 822.75 and ≤ 1371.25 Hz |  |  |  | 1010 to 1106, 15 of 16 | pending |
+| thd_qmin | ≤ 5 % | 2.174 | 2.03 | 90.1 |  | pending |
+| thd_qmin_mismatch | ≤ 5 % |  |  |  | 1.287 to 4.621, 8 of 8 | met |
+| input_noise | ≤ 60 pA | 3.594 |  |  |  | met |
+| channel_gain | ≥ 10 and ≤ 55 dB | 30.14 | 14.72 | -43.5 |  | pending |
+| compression | ≥ 2 | 3.027 |  |  |  | met |
+| agc_stability | ≤ 25 % | 27.46 | 464.2 | 39.15 |  | pending |
+| dynamic_range | ≥ 78 dB |  |  |  |  | pending |
+| dynamic_range_stretch | ≥ 86 dB |  |  |  |  | stretch |
+| model_agreement | ≤ 1.5 dB |  |  |  |  | pending |
+| sequencer_bench | ≤ 0 | 0 |  |  |  | met |
+| sequencer_reset | ≤ 0 | 0 |  |  |  | met |
+| sequencer_slack_slow | ≥ 0 ns |  |  |  |  | pending |
+| sequencer_slack_fast | ≥ 0 ns |  |  |  |  | pending |
+| sequencer_routing | ≤ 0 |  |  |  |  | pending |
+
+Rows of the project's own (block rows such as the biquad's Q-max, the bias lines' settling and the leakage of the envelope clamp) are in `signoff/channel.toml`, and their figures are in the same run's report.
+
+## Open items
+
+The first cut works at the typical corner, where every row that runs is met except the AGC step's overshoot (27% against 25%). Its largest faults are these, and each stands in `signoff/pending` with a note in `doc/notes/`:
+
+- At ff_hot the filter's nMOS signal mirrors sit near zero gate voltage and copy several times their input, so every filter state latches and the filter rows fail there.
+- At ss_cold the signal path has no DC operating point, although its transients run (THD 2.0%, gain 14.7 dB at 10 nA, Q-max 6.9).
+- Over mismatch the damping of one biquad spreads from Q-max 3.4 to 57, with one sample that rings and grows.
+- The behavioural model, the sequencer's OpenROAD flow, the drawn bias core and the planted faults are not built yet.
 
 ## Sign-off
 
@@ -67,4 +102,30 @@ signoff sim signoff/channel.toml tone_qmin --corner tt --samples 0
 
 ## Testbench times
 
-DECK_TIMES
+The run times below come from the same CI run, one ngspice process a run, with up to eight at once. The clocked channel bench is the longest, and stands in the pending list for it.
+
+| Bench | Runs | Longest run (min) | Longest at | All runs (min) |
+|---|---|---|---|---|
+| ac_qmax | 19 | 5.4 | ss_cold | 11.3 |
+| agc_clamp | 1 | 0.0 | ff_hot | 0.0 |
+| agc_env | 3 | 4.0 | ss_cold | 11.5 |
+| agc_follower_loop | 3 | 0.0 | ff_hot | 0.0 |
+| agc_idle | 1 | 0.0 | tt | 0.0 |
+| agc_law | 11 | 0.1 | tt_sample_2 | 0.9 |
+| agc_step | 3 | 4.0 | tt | 10.2 |
+| bias_dc | 1 | 0.1 | tt | 0.1 |
+| bias_start | 3 | 0.0 | tt | 0.1 |
+| bias_wake | 3 | 0.1 | ff_hot | 0.3 |
+| channel | 3 | 37.0 | ff_hot | 107.6 |
+| compression | 1 | 5.7 | tt | 5.7 |
+| filt_biquad | 11 | 0.5 | tt_sample_5 | 4.4 |
+| filt_stack_loop | 3 | 0.0 | ff_hot | 0.0 |
+| idle | 1 | 0.2 | tt | 0.2 |
+| noise_qmax | 1 | 0.2 | tt | 0.2 |
+| pd_leak | 3 | 0.0 | tt | 0.1 |
+| powerdown | 1 | 0.1 | ff_hot | 0.1 |
+| ring_qmax | 3 | 1.8 | tt | 4.6 |
+| startup | 3 | 0.5 | ss_cold | 1.0 |
+| tone_qmin | 11 | 5.3 | ss_cold | 36.4 |
+| wake_enable | 3 | 0.6 | tt | 1.5 |
+| wake_supply | 3 | 0.7 | ss_cold | 1.2 |
