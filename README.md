@@ -18,7 +18,7 @@ This hard macro is one analysis channel of a biomimetic filterbank for a fully i
 
 The table is made by `tools/results_table.py` from the report of the sign-off run named below it. A figure with no value did not run or gave no value there, and every row that is not met stands in `signoff/pending` with its reason. All figures come from schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the behavioural model is not built yet.
 
-It comes from one run of `.ci/run` in a clean clone with an empty HOME, on commit 8056574, whose circuits and benches are those of this commit (2619 s on 8 cores). A corner left blank is one that the row does not name, or one that gave no value.
+It comes from one run of `.ci/run` in a clean clone with an empty HOME, on commit 027c442, whose circuits and benches are those of this commit (2256 s on 8 cores, last line SIGNOFF OPEN). A corner left blank is one that the row does not name, or one that gave no value.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Status |
 |---|---|---|---|---|---|---|
@@ -106,26 +106,27 @@ The run times below come from the same CI run, one ngspice process a run, with u
 
 | Bench | Runs | Longest run (min) | Longest at | All runs (min) |
 |---|---|---|---|---|
-| ac_qmax | 19 | 5.4 | ss_cold | 11.3 |
+| ac_qmax | 19 | 2.7 | tt_sample_9 | 7.5 |
 | agc_clamp | 1 | 0.0 | ff_hot | 0.0 |
-| agc_env | 3 | 4.0 | ss_cold | 11.5 |
-| agc_follower_loop | 3 | 0.0 | ff_hot | 0.0 |
+| agc_env | 3 | 3.8 | ss_cold | 10.2 |
+| agc_follower_loop | 3 | 0.0 | ff_hot | 0.1 |
 | agc_idle | 1 | 0.0 | tt | 0.0 |
-| agc_law | 11 | 0.1 | tt_sample_2 | 0.9 |
-| agc_step | 3 | 4.0 | tt | 10.2 |
-| bias_dc | 1 | 0.1 | tt | 0.1 |
-| bias_start | 3 | 0.0 | tt | 0.1 |
-| bias_wake | 3 | 0.1 | ff_hot | 0.3 |
-| channel | 3 | 37.0 | ff_hot | 107.6 |
-| compression | 1 | 5.7 | tt | 5.7 |
-| filt_biquad | 11 | 0.5 | tt_sample_5 | 4.4 |
-| filt_stack_loop | 3 | 0.0 | ff_hot | 0.0 |
+| agc_law | 11 | 0.1 | tt_sample_5 | 1.0 |
+| agc_step | 3 | 3.2 | tt | 7.1 |
+| bias_dc | 1 | 0.0 | tt | 0.0 |
+| bias_start | 3 | 0.1 | ff_hot | 0.1 |
+| bias_wake | 3 | 0.1 | ss_cold | 0.2 |
+| channel | 3 | 32.7 | ff_hot | 93.7 |
+| compression | 1 | 4.0 | tt | 4.0 |
+| filt_biquad | 11 | 0.5 | tt_sample_3 | 3.6 |
+| filt_stack_loop | 3 | 0.0 | tt | 0.0 |
 | idle | 1 | 0.2 | tt | 0.2 |
-| noise_qmax | 1 | 0.2 | tt | 0.2 |
-| pd_leak | 3 | 0.0 | tt | 0.1 |
-| powerdown | 1 | 0.1 | ff_hot | 0.1 |
-| ring_qmax | 3 | 1.8 | tt | 4.6 |
-| startup | 3 | 0.5 | ss_cold | 1.0 |
-| tone_qmin | 11 | 5.3 | ss_cold | 36.4 |
-| wake_enable | 3 | 0.6 | tt | 1.5 |
-| wake_supply | 3 | 0.7 | ss_cold | 1.2 |
+| noise_qmax | 1 | 0.1 | tt | 0.1 |
+| pd_leak | 3 | 0.0 | ff_hot | 0.1 |
+| powerdown | 1 | 0.0 | ff_hot | 0.0 |
+| ring_qmax | 3 | 1.8 | ss_cold | 4.2 |
+| seq_cosim | 3 | 0.6 | tt | 1.7 |
+| startup | 3 | 0.3 | ss_cold | 0.8 |
+| tone_qmin | 11 | 3.8 | ss_cold | 29.5 |
+| wake_enable | 3 | 0.4 | tt | 1.0 |
+| wake_supply | 3 | 0.5 | ss_cold | 1.0 |
