@@ -48,7 +48,7 @@ Rows of the project's own (block rows such as the biquad's Q-max, the bias lines
 
 ## Open items
 
-The first cut works at the typical corner, where every row that runs is met except the AGC step's overshoot (27% against 25%). Its largest faults are these, and each stands in `signoff/pending` with a note in `doc/notes/`:
+The first cut works at the typical corner, where every nominal row that runs is met except the AGC step's overshoot (27% against 25%). Its mismatch rows at tt are met for THD but not for the centre frequency (one of 16 samples has no operating point) or for one biquad's Q-max. Its largest faults are these, and each stands in `signoff/pending` with a note in `doc/notes/`:
 
 - At ff_hot the filter's nMOS signal mirrors sit near zero gate voltage and copy several times their input, so every filter state latches and the filter rows fail there.
 - At ss_cold the signal path has no DC operating point, although its transients run (THD 2.0%, gain 14.7 dB at 10 nA, Q-max 6.9).
