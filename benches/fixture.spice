@@ -23,9 +23,11 @@ isource return IIN dc 0 ac 1 sin(0 {tone_amp} {tone_freq} {tone_start})
 vstimulator stimulator 0 1.2
 istanding stimulator load 2u
 vsense IOUT load 0
+* 20/2 keeps the diode near weak inversion at 2 uA and its gate about 0.4 V above VSS
 xload load load 0 0 sg13_lv_nmos w=20u l=2u ng=1 m=1
 
 * neighbour envelopes tied off, own envelope into a neighbour's input
+* 4/8 like a neighbour's envelope input diode in q_control
 xneighbour ENV_OUT ENV_OUT 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
 cready VDDA_OK 0 5f
 

@@ -22,14 +22,15 @@ or test that shows it. A bench named there but not yet passing is listed in
      - high
      - Every integrator half has a unit loss, and the damping is formed in the differential
        input, so a half idles at I_B and carries only its own signal.
-     - ``filt_biquad`` (state halves at 1 uA, Q-min and 100 pA, Q-max), ``idle``
+     - ``filt_biquad`` (state halves at 1 uA, Q-min and 100 pA, Q-max), ``idle`` (total
+       current only; the current of each block is printed by the block benches)
    * - R2
      - The zero current used as a loss lowers the bandpass biquad's Q to 4.5 and Q = I0/IQ
        does not hold.
      - medium
      - All four biquads share one pole pair and the zero is added at the bandpass output as
        x1 + (IZ/I0) x2.
-     - ``filt_biquad`` (Q at IQ = I0/8 and I0), ``ac_qmax``
+     - ``filt_biquad`` (Q at IQ = I0/8 and I0), ``filt_ac`` (Q of each biquad), ``ring_qmax``
    * - R3
      - With beta = 1/2 the Q law compresses 40 dB of input into 23.5 dB of output, a ratio
        of 1.7.
@@ -42,8 +43,8 @@ or test that shows it. A bench named there but not yet passing is listed in
        real channel would idle near Q = 4.
      - high
      - The threshold current is set above the rectified output noise at Q-max.
-     - ``noise_qmax`` prints the output noise; the idle-Q calculation belongs to the model,
-       which is not built yet
+     - ``noise_qmax`` prints the input-referred noise; the idle-Q calculation with that noise
+       belongs to the model, which is not built yet
    * - R5
      - An EN low pulse between clock edges, or EN toggled with the clock stopped, restarts
        the analog part with no clamp and no mute.
@@ -56,13 +57,15 @@ or test that shows it. A bench named there but not yet passing is listed in
      - high
      - The bias core gives VDDA_OK once the reference runs, read through a VDDD inverter,
        and VDDA_OK joins the asynchronous clear.
-     - ``wake_supply``, ``startup``, ``logic``
+     - ``wake_supply`` (settling and the time VDDA_OK rises), ``startup``, ``logic``; CLAMP,
+       MUTE and READY during a supply ramp are shown only in the Icarus cases
    * - R7
      - At ss_cold the Q-max ring-down takes 2.9 ms per time constant, so a 256-period count
        releases MUTE near the ring's peak.
      - medium
      - The count is 1024 periods (31 ms), an RTL parameter.
-     - ``channel`` prints the ring at release
+     - The count is checked in ``logic`` and ``seq_cosim``; ``channel`` does not yet print the
+       ring at release
    * - R8
      - The clamp switch's off-current at ff_hot is comparable to the envelope lowpass's
        charging current, so the 1 uA tone would not reach Q-min.
