@@ -18,6 +18,8 @@ Each integrator state is a class-AB pair of positive currents whose only loss is
 
 ## Results
 
+The user's view of these figures, with min, typical and max over the corners, is in `doc/datasheet.md`.
+
 The table is made by `tools/results_table.py` from the report of one run of `.ci/run` in a clean clone with an empty HOME, on commit e29a9ab, whose circuits and benches are those of this commit (43 minutes on 8 cores, last line SIGNOFF FAIL, with every failed item then listed in signoff/pending). A corner left blank is one that the row does not name, or one that gave no value there. The bias core's figures come from its extracted layout and every other block's from its schematic, and no figure comes from the behavioural model, which is not built yet. That run ended SIGNOFF FAIL because the pending list of that commit predated the merged blocks. `signoff/pending` was then written from its report, so every row that is not met now stands there with its reason, and no circuit or bench changed after the run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Status |
@@ -97,6 +99,7 @@ make test
 | Testbenches | `benches/*.sp`, one ngspice deck per figure, with `benches/fixture.spice` and `benches/controls.spice` |
 | Measurements | `ozgf/` (THD, noise integration, settling, drift, resonance, compression, step overshoot), tests in `tests/` |
 | Configuration | `signoff/channel.toml`, which includes the locked `signoff/channel.limits.toml`, `signoff/bias_core.toml`, and `signoff/pending` |
+| Datasheet | `doc/datasheet.md`, its tables and curves written by `tools/datasheet.py` from one run's folder (`python3 tools/datasheet.py build/signoff/channel RUN_NAME`) |
 | Notes | `doc/design_review.rst`, block guides and design notes in `doc/notes/`, recorded sweeps in `doc/` |
 
 `make` netlists every leaf cell into `build/xschem/`, draws the bias core and compiles the sequencer for ngspice's d_cosim. While you work on one bench, run it alone at one corner:
