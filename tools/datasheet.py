@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ozgf.rawfile import MeasurementError, load  # noqa: E402
+from results_table import limit_text, row_state  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- begin {name}: written by tools/datasheet.py -->"
@@ -42,35 +43,16 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
-
-
-def row_states(folder):
-    report = json.loads((folder / "report.json").read_text())
-    states = {}
-    for item in report["checks"]["spec"]["items"]:
-        if item["status"] == "pass":
-            states[item["name"]] = "met"
-        else:
-            states[item["name"]] = "not met (listed)" if "pending" in item else "failed"
-    return states
-
-
 def characteristics(folder, limits, values):
     """Min, typical and max of each row of the specification over corners and samples."""
-    states = row_states(folder)
+    report = json.loads((folder / "report.json").read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | From | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in limits:
         found = values.get(row["name"], [])
         unit = row.get("unit", "")
-        state = "stretch goal" if row.get("stretch") else states.get(row["name"], "not run")
+        state = "stretch" if row.get("stretch") else row_state(items.get(row["name"]))
         if not found:
             lines.append(f"| {row['about']} | | | | {unit} | {limit_text(row)} | | {state} (no value) |")
             continue
@@ -138,24 +120,25 @@ def plot_ac_family(folder, out):
     save(fig, out / "ac_family.png")
 
 
+def plot_model_curve(folder, out, name, title, x_key, y_key, x_label, y_label, loglog):
+    curve = model_results(folder)[name]
+    fig, axes = figure_axes(title)
+    (axes.loglog if loglog else axes.semilogx)(curve[x_key], curve[y_key])
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    return fig, axes
+
+
 def plot_compression(folder, out):
-    model = model_results(folder)
-    curve = model["compression"]
-    fig, axes = figure_axes("Output against input at 1097 Hz, model at tt")
-    axes.loglog(curve["input_a"], curve["output_a"])
-    axes.set_xlabel("Input amplitude (A)")
-    axes.set_ylabel("Output amplitude (A)")
+    fig, _ = plot_model_curve(folder, out, "compression", "Output against input at 1097 Hz, model at tt",
+                              "input_a", "output_a", "Input amplitude (A)", "Output amplitude (A)", True)
     save(fig, out / "compression.png")
 
 
 def plot_thd(folder, out):
-    model = model_results(folder)
-    curve = model["thd"]
-    fig, axes = figure_axes("THD at Q-min against input, model at tt")
-    axes.semilogx(curve["input_a"], curve["thd_percent"])
+    fig, axes = plot_model_curve(folder, out, "thd", "THD at Q-min against input, model at tt",
+                                 "input_a", "thd_percent", "Input amplitude (A)", "THD (%)", False)
     axes.axhline(5, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Input amplitude (A)")
-    axes.set_ylabel("THD (%)")
     save(fig, out / "thd.png")
 
 
@@ -169,12 +152,26 @@ def plot_noise(folder, out):
     save(fig, out / "noise.png")
 
 
+def stop_time(deck):
+    """The stop time of a deck's tran line, in seconds."""
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    found = re.search(r"^tran\s+\S+\s+([0-9.]+)([mun]?)", deck.read_text(), re.M)
+    if not found:
+        raise MeasurementError(f"{deck}: no tran line")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
 def plot_wake(folder, out):
-    raw = folder / "spec" / "channel" / "tt" / "channel.raw"
-    vectors = load(raw, ["time", "i(vsense)", "v(mute)", "v(clamp)"])
-    time = np.real(vectors["time"]) * 1e3
+    run = folder / "spec" / "channel" / "tt"
+    vectors = load(run / "channel.raw", ["time", "i(vsense)", "v(mute)", "v(clamp)"])
+    time = np.real(vectors["time"])
+
+    # refuse a run that stopped early
+    if time[-1] < 0.999 * stop_time(run / "run.sp"):
+        raise MeasurementError(f"{run}: the run stopped at {time[-1] * 1e3:.1f} ms, before its end")
+    time = time * 1e3
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 3.6), dpi=100, sharex=True)
-    top.set_title("Wake-up with a 10 nA tone, transistors at tt", fontsize=10)
+    top.set_title("Wake-up with a 10 nA tone at tt, schematic, extracted bias core", fontsize=10)
     top.plot(time, np.real(vectors["v(clamp)"]), label="CLAMP")
     top.plot(time, np.real(vectors["v(mute)"]), label="MUTE")
     top.set_ylabel("V")
