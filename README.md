@@ -76,17 +76,7 @@ make test
 
 ## Pins
 
-| Pin | Direction | Domain | Function |
-|---|---|---|---|
-| VDDA, VSS | supply | 1.08 V to 1.32 V | Analog supply, switched inside by a pMOS header |
-| VDDD | supply | 1.08 V to 1.32 V | Supply of the EN input and, through a header switched by EN, of the sequencer |
-| EN | input | VDDD | Low is power-down; clears the sequencer at once |
-| CLK, RST_N | input | VDDD | 32.768 kHz sequencer clock and power-on reset |
-| READY | output | VDDD | High once CLAMP and MUTE are released |
-| IIN | input | about 0.85 V at tt | Bidirectional input current |
-| IOUT | output | 0.3 V to VDDA − 0.3 V | Bidirectional output current into a stimulator-input mirror |
-| ENV_L1, ENV_L2, ENV_H1, ENV_H2 | input | current | Neighbour envelopes, tied off in this channel |
-| ENV_OUT | output | current | Copy of this channel's envelope |
+The pins, the operating range and the wake-up behaviour are in `doc/datasheet.md`.
 
 ## Views
 

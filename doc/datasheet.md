@@ -4,7 +4,7 @@ You use this macro as one analysis channel of a filterbank for a fully implantab
 
 ## Function
 
-The input splitter turns the input current into two positive currents whose geometric mean is constant. A class-AB log-domain fourth-order One-Zero-Gammatone filter follows: one bandpass biquad with a zero, then three lowpass biquads. Every biquad has w0 = I0/(nCVT) and Q = I0/IQ, with I0 about 2 nA from the PTAT bias core on 10 pF, so the centre frequency does not move with temperature. The output stage copies the filtered current to IOUT and to the envelope detector, a splitter rectifier followed by a log-domain lowpass of about 95 ms. The Q control turns the envelope into IQ for all eight integrators, so Q falls from 8 at rest to 1 for loud inputs and the gain at the centre frequency falls with it.
+The input splitter turns the input current into two positive currents whose geometric mean is constant. A class-AB log-domain fourth-order One-Zero-Gammatone filter follows: one bandpass biquad with a zero, then three lowpass biquads. Every biquad has w0 = I0/(nCVT) and Q = I0/IQ, with I0 from the PTAT bias core and C = 10 pF, so the centre frequency does not move with temperature. The output stage copies the filtered current to IOUT and to the envelope detector, a splitter rectifier followed by a log-domain lowpass of about 95 ms. The Q control turns the envelope into IQ for all eight integrators, so Q falls from its designed 8 at rest to 1 for loud inputs and the gain at the centre frequency falls with it.
 
 ```
   IIN ──► splitter ──► BP biquad ──► LP biquad ──► LP biquad ──► LP biquad ──► output stage ──► IOUT
@@ -25,7 +25,7 @@ The input splitter turns the input current into two positive currents whose geom
 | EN | input | VDDD | Low is power-down and clears the sequencer at once |
 | CLK, RST_N | input | VDDD | 32.768 kHz sequencer clock and power-on reset |
 | READY | output | VDDD | High once CLAMP and MUTE are released |
-| IIN | input | about 0.85 V at tt | Bidirectional input current from a source of 100 MΩ and 2 pF |
+| IIN | input | about 0.85 V at tt | Bidirectional input current (the testbenches drive it through 100 MΩ and 2 pF) |
 | IOUT | output | 0.3 V to VDDA − 0.3 V | Bidirectional output current into a stimulator-input mirror |
 | ENV_L1, ENV_L2, ENV_H1, ENV_H2 | input | current | Neighbour envelopes, tied off in a single channel |
 | ENV_OUT | output | current | Copy of this channel's envelope |
@@ -36,9 +36,8 @@ The input splitter turns the input current into two positive currents whose geom
 |---|---|---|---|
 | VDDA, VDDD | 1.08 | 1.32 | V |
 | Temperature | 0 | 70 | °C |
-| Input current, peak | | 1 | uA |
 | IOUT compliance | 0.3 | VDDA − 0.3 | V |
-| CLK | | 32.768 | kHz |
+| CLK, nominal | 32.768 | 32.768 | kHz |
 
 ## Q control
 

@@ -25,6 +25,8 @@ The error falls with a time constant of about 9 ms between 20 and 30 ms but only
 ac_qmax and noise_qmax run their sweeps only when op_error_pct is below 2%. On any other point they write no raw file, their post fails, and every row that they feed reads "not measured" instead of a figure from a point that is not a solution. Before this change ac_qmax printed a centre frequency of 983 Hz from a 2 ms point that was 90% off.
 
 ## Attempts
+These runs are at tt on commit 5edb683.
+
 1. ac_qmax at tt as committed (2 ms fallback transient): op_error_pct 90.2, so no sweep is made and every row that it feeds reads "not measured".
 2. The same deck with a plain `op` and ngspice's default settings: dynamic gmin, true gmin and source stepping fail, and the transient operating point then stops with "timestep too small" at the servo node. Every node voltage of the failed solution is NaN, and just before it the kit's resistor model warns that the reference resistor of the bias core sees a voltage beyond its range. So Newton does not merely stall but diverges, and the servo node is where the divergence ends rather than its cause.
 3. The longer fallback transients of the table above: no length up to 40 ms reaches 2%.
