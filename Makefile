@@ -8,7 +8,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings
+.PHONY: all netlists rtl layout flow layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings
 
 all: netlists rtl layout
 
@@ -30,6 +30,10 @@ rtl: build/wake_sequencer.vvp
 build/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# place and route the wake sequencer with the stock ORFS flow
+flow: rtl/wake_sequencer.sv
+	flow/run.sh
 
 # draw the bias core from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Wake sequencer through the stock ORFS flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-2}")
+results=$work/results/ihp-sg13g2/wake_sequencer/base
+reports=$work/reports/ihp-sg13g2/wake_sequencer/base
+logs=$work/logs/ihp-sg13g2/wake_sequencer/base
+
+# Start from a clean work folder
+rm -rf "$work"
+mkdir -p "$work"
+
+# Run synthesis to routing, the final report and the GDS
+echo "flow: synthesis to GDS in $work"
+if ! "${orfs[@]}" finish > "$work/finish.log" 2>&1; then
+  tail -40 "$work/finish.log"
+  echo "flow: error: the ORFS flow stopped, see $work/finish.log" >&2
+  exit 1
+fi
+
+# Run the platform's KLayout DRC on the GDS
+# The flow's own lvs target fails as installed, so it is left out.
+echo "flow: KLayout DRC"
+if ! "${orfs[@]}" drc > "$work/drc.log" 2>&1; then
+  tail -40 "$work/drc.log"
+  echo "flow: error: the DRC run stopped, see $work/drc.log" >&2
+  exit 1
+fi
+
+# Time each corner alone with the derate
+for corner in slow fast; do
+  echo "flow: timing at the $corner corner"
+  case $corner in
+    slow) lib=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  if ! FLOW_LIB=$lib FLOW_RESULTS=$results FLOW_CORNER=$corner \
+      openroad -exit -no_init -no_splash "$root/flow/slack.tcl" > "$work/slack_$corner.log" 2>&1; then
+    tail -20 "$work/slack_$corner.log"
+    echo "flow: error: timing at the $corner corner stopped" >&2
+    exit 1
+  fi
+done
+
+# Print the figures
+python3 "$root/flow/figures.py" "$work" "$reports" "$logs"
