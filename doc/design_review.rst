@@ -278,3 +278,18 @@ Each case below failed in the first cut or in the revised plan as first written.
      - A single-threshold bridge at VDDD/2, no buffer on the clock, and the release time
        printed.
      - ``channel`` (``channel_release``), ``seq_cosim``
+   * - F18
+     - A core sized for the sequencer's 64 cells (45 um wide) stops the platform's stock power
+       grid with PDN-0185, because its TopMetal1 straps do not fit.
+     - low
+     - The core is 100.8 um by 98.3 um, so the stock grid is kept.
+     - ``flow`` (``make flow``)
+   * - F19
+     - The platform's DRC deck reports each of its 15 global density rules on the routed
+       sequencer alone, because the stock fill adds no Activ or GatPoly fill and its metal
+       fill clears only the TopMetal rules.
+     - low
+     - The density rules hold for the whole chip. The bench counts every other rule of the
+       deck in ``flow.violations`` and prints the density items as
+       ``flow.density_violations``.
+     - ``flow`` (``sequencer_routing``)
