@@ -28,14 +28,17 @@ def slack(work, corner):
     for line in read(work / f"slack_{corner}.log").splitlines():
         if not line.startswith("SLACK"):
             continue
-        match = re.fullmatch(rf"SLACK {corner} (setup|hold) (-?\d+(?:\.\d+)?)", line)
+        match = re.fullmatch(rf"SLACK {corner} (period|setup|hold) (-?\d+(?:\.\d+)?)", line)
         if not match or match[1] in found:
             fail(f"unparsed slack line at the {corner} corner: {line!r}")
         found[match[1]] = float(match[2])
-    if set(found) != {"setup", "hold"}:
-        fail(f"the {corner} corner gave no setup and hold slack")
-    if not all(math.isfinite(value) for value in found.values()):
-        fail(f"unconstrained paths at the {corner} corner")
+    if set(found) != {"period", "setup", "hold"}:
+        fail(f"the {corner} corner gave no period, setup and hold slack")
+
+    # A slack beyond the period means that no path was timed
+    period = found.pop("period")
+    if not all(math.isfinite(value) and value < period for value in found.values()):
+        fail(f"no constrained path at the {corner} corner")
     print(f"flow: {corner} corner setup {found['setup']:.4f} ns, hold {found['hold']:.4f} ns")
     return min(found.values())
 
@@ -46,7 +49,7 @@ def route_violations(reports, logs):
     for line in read(reports / "5_route_drc.rpt").splitlines():
         if line.startswith("violation type:"):
             count += 1
-        elif not re.match(r"\s*(srcs:|bbox\s*=|$)", line):
+        elif not re.match(r"\s*(srcs:|comment:|bbox\s*=|$)", line):
             fail(f"unparsed line in 5_route_drc.rpt: {line!r}")
 
     # Check it against the router's own total
@@ -102,9 +105,16 @@ def drc_violations(reports, deck):
     return len(local), len(items) - len(local)
 
 
-def main():
-    work, reports, logs = (pathlib.Path(argument) for argument in sys.argv[1:4])
-    deck = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc"
+def main(arguments):
+    if len(arguments) not in (3, 4):
+        fail("usage: figures.py WORK REPORTS LOGS [DECK]")
+    work, reports, logs = (pathlib.Path(argument) for argument in arguments[:3])
+    if len(arguments) == 4:
+        deck = pathlib.Path(arguments[3])
+    elif os.environ.get("FLOW_HOME"):
+        deck = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc"
+    else:
+        fail("FLOW_HOME is not set")
 
     slacks = {corner: slack(work, corner) for corner in CORNERS}
     routing = route_violations(reports, logs)
@@ -117,4 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -14,8 +14,13 @@ report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
-# Print both slacks for the parser
+# Print the period and both slacks for the parser
 check_setup -verbose
+set clocks [all_clocks]
+if { [llength $clocks] != 1 } {
+  error "expected one clock, found [llength $clocks]"
+}
+puts [format "SLACK $::env(FLOW_CORNER) period %.4f" [get_property [lindex $clocks 0] period]]
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 puts [format "SLACK $::env(FLOW_CORNER) setup %.4f" $setup]
