@@ -35,11 +35,13 @@ fi
 # Time each corner alone with the derate
 for corner in slow fast; do
   echo "flow: timing at the $corner corner"
-  case $corner in
-    slow) lib=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) lib=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
-  esac
-  if ! FLOW_LIB=$lib FLOW_RESULTS=$results FLOW_CORNER=$corner \
+  variable=${corner^^}_LIB_FILES
+  libs=$("${orfs[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
+  if [ -z "$libs" ]; then
+    echo "flow: error: the platform gives no $variable" >&2
+    exit 1
+  fi
+  if ! FLOW_LIBS=$libs FLOW_RESULTS=$results FLOW_CORNER=$corner \
       openroad -exit -no_init -no_splash "$root/flow/slack.tcl" > "$work/slack_$corner.log" 2>&1; then
     tail -20 "$work/slack_$corner.log"
     echo "flow: error: timing at the $corner corner stopped" >&2

@@ -1,5 +1,7 @@
 # Worst slack of the routed sequencer at one corner
-read_liberty $::env(FLOW_LIB)
+foreach lib $::env(FLOW_LIBS) {
+  read_liberty $lib
+}
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 read_sdc $::env(FLOW_RESULTS)/6_final.sdc
