@@ -2,7 +2,6 @@
 """Sequencer flow figures from the ORFS reports."""
 
 import math
-import os
 import pathlib
 import re
 import sys
@@ -68,62 +67,38 @@ def route_violations(reports, logs):
     return count + int(antennas[-1])
 
 
-def density_rules(deck):
-    # Collect the rules that the deck runs only under its densityRules switch
-    rules = set()
-    inside = False
-    for line in read(deck).splitlines():
-        if line.startswith("if $densityRules"):
-            inside = True
-        elif line.startswith("end"):
-            inside = False
-        elif inside:
-            rules.update(re.findall(r'\.output\("([^"]+)"', line))
-    if not rules:
-        fail(f"no density rules found in {deck}")
-    return rules
-
-
-def drc_violations(reports, deck):
-    counted = read(reports / "6_drc_count.rpt").split()
-    if len(counted) != 1 or not counted[0].isdigit():
-        fail(f"unparsed 6_drc_count.rpt: {counted!r}")
-
+def drc_violations(reports, logs):
     try:
         database = ElementTree.parse(reports / "6_drc.lyrdb").getroot()
     except (OSError, ElementTree.ParseError) as error:
         fail(f"unreadable 6_drc.lyrdb: {error}")
     items = [item.findtext("category", "").strip("'") for item in database.iter("item")]
-    if len(items) != int(counted[0]):
-        fail(f"6_drc.lyrdb holds {len(items)} items, 6_drc_count.rpt says {counted[0]}")
 
-    # Separate the chip-level density rules
-    density = density_rules(deck)
-    local = [rule for rule in items if rule not in density]
+    # Check the items against the deck's own total
+    totals = re.findall(r"^Number of DRC errors: (\d+)$", read(logs / "6_drc.log"), re.M)
+    if len(totals) != 1:
+        fail("6_drc.log gives no single DRC total")
+    if int(totals[0]) != len(items):
+        fail(f"6_drc.lyrdb holds {len(items)} items, the deck reported {totals[0]}")
+
     for rule in sorted(set(items)):
-        print(f"flow: DRC {rule}: {items.count(rule)}{' (density)' if rule in density else ''}")
-    return len(local), len(items) - len(local)
+        print(f"flow: DRC {rule}: {items.count(rule)}")
+    print(f"flow: DRC {len(items)} items")
+    return len(items)
 
 
 def main(arguments):
-    if len(arguments) not in (3, 4):
-        fail("usage: figures.py WORK REPORTS LOGS [DECK]")
-    work, reports, logs = (pathlib.Path(argument) for argument in arguments[:3])
-    if len(arguments) == 4:
-        deck = pathlib.Path(arguments[3])
-    elif os.environ.get("FLOW_HOME"):
-        deck = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc"
-    else:
-        fail("FLOW_HOME is not set")
+    if len(arguments) != 3:
+        fail("usage: figures.py WORK REPORTS LOGS")
+    work, reports, logs = (pathlib.Path(argument) for argument in arguments)
 
     slacks = {corner: slack(work, corner) for corner in CORNERS}
     routing = route_violations(reports, logs)
-    drc, density = drc_violations(reports, deck)
+    drc = drc_violations(reports, logs)
 
     for corner in CORNERS:
         print(f"slack_{corner}_ns = {slacks[corner]:.4f}")
     print(f"violations = {routing + drc}")
-    print(f"density_violations = {density}")
 
 
 if __name__ == "__main__":

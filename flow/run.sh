@@ -23,12 +23,30 @@ if ! "${orfs[@]}" finish > "$work/finish.log" 2>&1; then
   exit 1
 fi
 
-# Run the platform's KLayout DRC on the GDS
-# The flow's own lvs target fails as installed, so it is left out.
-echo "flow: KLayout DRC"
-if ! "${orfs[@]}" drc > "$work/drc.log" 2>&1; then
-  tail -40 "$work/drc.log"
-  echo "flow: error: the DRC run stopped, see $work/drc.log" >&2
+# Fill the block so that the deck's density rules see a finished layout
+echo "flow: fill"
+if ! klayout -zz -rd in_gds="$results/6_final.gds" -rd out_gds="$results/6_final_filled.gds" \
+    -r "$root/flow/fill.py" > "$work/fill.log" 2>&1; then
+  tail -20 "$work/fill.log"
+  echo "flow: error: the fill stopped, see $work/fill.log" >&2
+  exit 1
+fi
+grep '^fill:' "$work/fill.log" || true
+
+# Run the platform's full KLayout DRC on the filled GDS
+# The maximal deck is used because only it holds the filler rules. The flow's own lvs target fails as
+# installed, so it is left out.
+platform=$("${orfs[@]}" -s print-PLATFORM_DIR | sed -n 's/^PLATFORM_DIR: //p')
+deck=$platform/drc/sg13g2_maximal.lydrc
+if [ ! -f "$deck" ]; then
+  echo "flow: error: the platform has no DRC deck at $deck" >&2
+  exit 1
+fi
+echo "flow: KLayout DRC with $(basename "$deck")"
+if ! klayout -zz -rd in_gds="$results/6_final_filled.gds" -rd report_file="$reports/6_drc.lyrdb" \
+    -r "$deck" > "$logs/6_drc.log" 2>&1; then
+  tail -40 "$logs/6_drc.log"
+  echo "flow: error: the DRC run stopped, see $logs/6_drc.log" >&2
   exit 1
 fi
 

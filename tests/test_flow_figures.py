@@ -7,18 +7,6 @@ import pytest
 
 FIGURES = Path(__file__).resolve().parent.parent / "flow" / "figures.py"
 
-DECK = """\
-Activ_density = Activ.ext_or(Activ_filler)
-if $densityRules
-\t-> do
-\t    Act_density.ext_without_density(0.35 .. 0.55, 'll')
-\tend.().output("AFil.g/g1", "Global Activ density")
-end
--> do
-    Metal1.ext_space(0.18.um)
-end.().output("M1.b", "Min. Metal1 space")
-"""
-
 ROUTE_LOG = """\
 [INFO DRT-0199]   Number of violations = 3.
 [INFO DRT-0199]   Number of violations = {count}.
@@ -35,6 +23,10 @@ violation type: Short
 """
 
 
+def drc_log(count):
+    return f"M1.b: {count}\nNumber of DRC errors: {count}\nRuntime in seconds: 51.8\n"
+
+
 def lyrdb(categories):
     items = "".join(f"  <item><category>'{name}'</category><cell>top</cell></item>\n"
                     for name in categories)
@@ -47,19 +39,18 @@ def flow_run(tmp_path):
     work, reports, logs = tmp_path / "work", tmp_path / "reports", tmp_path / "logs"
     for folder in (work, reports, logs):
         folder.mkdir()
-    (tmp_path / "deck.lydrc").write_text(DECK)
     for corner, hold in (("slow", "0.2735"), ("fast", "0.1152")):
         (work / f"slack_{corner}.log").write_text(
             f"report text\nSLACK {corner} period 30517.5781\n"
             f"SLACK {corner} setup 24413.2523\nSLACK {corner} hold {hold}\n")
     (reports / "5_route_drc.rpt").write_text("")
     (logs / "5_2_route.log").write_text(ROUTE_LOG.format(count=0, antennas=0))
-    (reports / "6_drc.lyrdb").write_text(lyrdb(["AFil.g/g1"]))
-    (reports / "6_drc_count.rpt").write_text("1\n")
+    (reports / "6_drc.lyrdb").write_text(lyrdb([]))
+    (logs / "6_drc.log").write_text(drc_log(0))
 
     def run():
         result = subprocess.run(
-            [sys.executable, str(FIGURES), str(work), str(reports), str(logs), str(tmp_path / "deck.lydrc")],
+            [sys.executable, str(FIGURES), str(work), str(reports), str(logs)],
             capture_output=True, text=True, timeout=60)
         printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
         return result.returncode, printed, result.stderr
@@ -70,20 +61,27 @@ def test_clean_run(flow_run):
     run, *_ = flow_run
     code, printed, _ = run()
     assert code == 0
-    assert printed == {"slack_slow_ns": "0.2735", "slack_fast_ns": "0.1152",
-                       "violations": "0", "density_violations": "1"}
+    assert printed == {"slack_slow_ns": "0.2735", "slack_fast_ns": "0.1152", "violations": "0"}
 
 
 def test_violations_add_up(flow_run):
     run, work, reports, logs = flow_run
     (reports / "5_route_drc.rpt").write_text(VIOLATION * 2)
     (logs / "5_2_route.log").write_text(ROUTE_LOG.format(count=2, antennas=1))
-    (reports / "6_drc.lyrdb").write_text(lyrdb(["AFil.g/g1", "M1.b", "M1.b"]))
-    (reports / "6_drc_count.rpt").write_text("3\n")
+    (reports / "6_drc.lyrdb").write_text(lyrdb(["M1.b", "M1.b"]))
+    (logs / "6_drc.log").write_text(drc_log(2))
     code, printed, _ = run()
     assert code == 0
     assert printed["violations"] == "5"
-    assert printed["density_violations"] == "1"
+
+
+def test_density_items_count(flow_run):
+    run, work, reports, logs = flow_run
+    (reports / "6_drc.lyrdb").write_text(lyrdb(["AFil.g/g1", "M2.j/k"]))
+    (logs / "6_drc.log").write_text(drc_log(2))
+    code, printed, _ = run()
+    assert code == 0
+    assert printed["violations"] == "2"
 
 
 def test_setup_slack_counts(flow_run):
@@ -96,9 +94,9 @@ def test_setup_slack_counts(flow_run):
 
 @pytest.mark.parametrize("damage", [
     "missing route report", "garbled route report", "route count disagrees", "no antenna check",
-    "missing DRC count", "DRC count disagrees", "missing hold slack", "garbled slack",
-    "unconstrained slack", "no density rules"])
-def test_damaged_reports_fail(flow_run, tmp_path, damage):
+    "missing DRC log", "DRC count disagrees", "garbled DRC report", "missing hold slack", "garbled slack",
+    "unconstrained slack"])
+def test_damaged_reports_fail(flow_run, damage):
     run, work, reports, logs = flow_run
     if damage == "missing route report":
         (reports / "5_route_drc.rpt").unlink()
@@ -108,10 +106,12 @@ def test_damaged_reports_fail(flow_run, tmp_path, damage):
         (reports / "5_route_drc.rpt").write_text(VIOLATION)
     elif damage == "no antenna check":
         (logs / "5_2_route.log").write_text("[INFO DRT-0199]   Number of violations = 0.\n")
-    elif damage == "missing DRC count":
-        (reports / "6_drc_count.rpt").unlink()
+    elif damage == "missing DRC log":
+        (logs / "6_drc.log").unlink()
     elif damage == "DRC count disagrees":
-        (reports / "6_drc_count.rpt").write_text("2\n")
+        (logs / "6_drc.log").write_text(drc_log(2))
+    elif damage == "garbled DRC report":
+        (reports / "6_drc.lyrdb").write_text("<report-database>\n <items>\n")
     elif damage == "missing hold slack":
         (work / "slack_fast.log").write_text("SLACK fast period 30517.5781\nSLACK fast setup 1.0000\n")
     elif damage == "garbled slack":
@@ -119,8 +119,6 @@ def test_damaged_reports_fail(flow_run, tmp_path, damage):
     elif damage == "unconstrained slack":
         (work / "slack_fast.log").write_text("SLACK fast period 30517.5781\nSLACK fast setup 1000000000000000019884624838656.0000\n"
                                           "SLACK fast hold 0.1000\n")
-    elif damage == "no density rules":
-        (tmp_path / "deck.lydrc").write_text("-> do\nend.().output(\"M1.b\", \"space\")\n")
     code, printed, error = run()
     assert code != 0
     assert "violations" not in printed
