@@ -285,11 +285,11 @@ Each case below failed in the first cut or in the revised plan as first written.
      - The core is 100.8 um by 98.3 um, so the stock grid is kept.
      - ``flow`` (``make flow``)
    * - F19
-     - The platform's DRC deck reports each of its 15 global density rules on the routed
-       sequencer alone, because the stock fill adds no Activ or GatPoly fill and its metal
-       fill clears only the TopMetal rules.
-     - low
-     - The density rules hold for the whole chip. The bench counts every other rule of the
-       deck in ``flow.violations`` and prints the density items as
-       ``flow.density_violations``.
+     - The routed sequencer fails all 15 global density rules of the platform's DRC deck. The
+       stock fill adds no Activ or GatPoly fill, and the PDK's own filler leaves Activ and
+       Metal1 to Metal5 below their density floors.
+     - medium
+     - The flow fills the block with the PDK filler's keep-out distances and denser patterns,
+       then runs the platform's full deck, filler rules included. Every item of the deck,
+       density included, counts in ``flow.violations``.
      - ``flow`` (``sequencer_routing``)
