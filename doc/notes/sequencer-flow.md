@@ -34,4 +34,6 @@ The densities over the die are given below. The drawn and flow figures are print
 
 The platform's flow runs the minimal deck (4 s here), which has none of the filler rules (AFil.a to GFil.j, M1Fil.a1 to M5Fil.d, TM1Fil.a to TM2Fil.d). The flow runs the maximal deck instead (53 s), with its density, filler, latch-up, off-grid and recommended rules all at their defaults. In the same signoff sim run it reported 0 items on the filled block, the router 0 violations and the antenna check 0 nets, so flow.violations is 0. The whole bench took about 2 minutes.
 
+tests/test_flow_fill.py fills a small made-up block and checks the fill's widths, spacings, keep-outs and dummy-gate end caps, so that a change to the patterns is caught without a flow run.
+
 The fill reaches the die edge. If the block is placed next to other layout, the chip's own fill and density check must be run again over the whole chip.
