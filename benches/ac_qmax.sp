@@ -7,13 +7,18 @@ Centre frequency at Q-max, envelope at rest
 .control
 set num_threads=1
 
-* Take the operating point from a transient of 2 ms when Newton iteration fails (it does at every
-* corner). CLAMP stays low, so the states run and the envelope rests at zero, which is the Q-max state.
-optran 0 0 0 1u 2m 0
+* Take the operating point from a transient of 25 ms, because Newton iteration diverges from its
+* default start on any two integrators in cascade. Steps above 1 us stop at the servo node.
+* CLAMP stays low, so the states run and the envelope rests at zero, which is the Q-max state.
+optran 0 0 0 1u 25m 0
 op
 
-* judge the point: at rest the third biquad's first upper state draws exactly its loss current
-let op_error_pct = 100*abs(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ids]/@n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ids] - 1)
+* judge the point by the net current into the third biquad's first upper state
+* The idle copy MO2U has its drain on VDD and tunnels about 7 pA into the state at tt, so the
+* copies' gate currents count with the IQ copy. All terminal currents point into the state node.
+let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)
 echo op_error_pct = $&op_error_pct
 
 * run the sweep only on a point that is a solution, so that no figure comes from a fallback point
