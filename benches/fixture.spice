@@ -9,10 +9,11 @@ vdda VDDA 0 pwl(0 {vdda_start} {ramp} {vdd})
 vddd VDDD 0 {vddd}
 
 * Norton source at the input, returned to the pin's rest voltage
-* A slow noiseless servo (10 ms) holds the return at the pin's own DC level, as a
+* A slow noiseless servo (2 ms) holds the return at the pin's own DC level, as a
 * preamplifier's output bias would, so the source carries no standing current.
+* It settles within the 25 ms transient that gives the sweeps their operating point.
 esense sensed 0 IIN 0 1
-rservo sensed rest 10meg noisy=0
+rservo sensed rest 2meg noisy=0
 cservo rest 0 1n
 ereturn return 0 rest 0 1
 rsource IIN return 100meg

@@ -9,6 +9,11 @@ Quiescent power after wake-up, no input
 
 .control
 set num_threads=1
+
+* Start from the settled rest state. Newton iteration diverges on the filter, and the default
+* 10 us fallback would start the run far from rest.
+optran 0 0 0 1u 25m 0
+
 save i(vdda) i(vddd) v(vdda)
 tran 2u 8m 0 20u
 meas tran idda avg i(vdda) from=6m to=8m

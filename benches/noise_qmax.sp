@@ -10,8 +10,12 @@ set num_threads=1
 * Take the operating point from a transient of 25 ms, because Newton iteration diverges from its
 * default start on any two integrators in cascade. Steps above 1 us stop at the servo node.
 * CLAMP stays low, so the states run and the envelope rests at zero, which is the Q-max state.
+* The noise analysis makes its own operating point, so it runs first and the point is judged after it.
 optran 0 0 0 1u 25m 0
-op
+
+* output noise at the stimulator mirror, input-referred to the source current
+noise v(load) isource dec 200 100 10k
+setplot previous
 
 * judge the point by the net current into the third biquad's first upper state
 * The idle copy MO2U has its drain on VDD and tunnels about 7 pA into the state at tt, so the
@@ -21,11 +25,8 @@ let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb
 let op_error_pct = 100*abs(loss/charge - 1)
 echo op_error_pct = $&op_error_pct
 
-* run the sweep only on a point that is a solution, so that no figure comes from a fallback point
+* keep the spectra only from a point that is a solution, so that no figure comes from a fallback point
 if op_error_pct < 2
-* output noise at the stimulator mirror, input-referred to the source current
-noise v(load) isource dec 200 100 10k
-setplot previous
 write noise.raw onoise_spectrum inoise_spectrum
 else
 echo operating point is not a solution, no sweep

@@ -1,34 +1,51 @@
 # Operating point of the whole channel
 
-With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel at tt. The transient fallback (`optran`) then decides what the .ac and .noise benches see. The figure op_error_pct compares the charge current of the third biquad's first upper state with its loss current, which are equal only at a true operating point.
+With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a transient (`optran`) of 25 ms in 1 us steps, and they keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over its IQ copy, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
+
+## Where Newton iteration fails
+Scratch decks at tt, each with a plain `op`, located the failure:
+
+| Circuit | Plain `op` |
+|---|---|
+| Bias core and header, every line into a pMOS diode | converges at once (I0 lines 2.03 nA, IB lines 5.07 nA, 185 nA from VDDA) |
+| Input splitter alone, outputs on a 0.9 V sink | converges |
+| One cab_integrator, ideal input currents and bias lines | converges after dynamic gmin stepping |
+| Two cab_integrators on shared ideal lines, each fed by ideal inputs | converges after dynamic gmin stepping |
+| Two cab_integrators in cascade, one's output copies into the other's inputs | fails |
+| Splitter and one lowpass or bandpass biquad, ideal bias | fails |
+| Signal path alone, ideal bias | fails |
+| Whole channel with a fixed 0.86 V return in place of the servo, with or without the AGC loop | fails, every node NaN |
+
+Raising IQ to Q = 1 does not help, nor do gminsteps, srcsteps, itl1, gmin, rshunt or abstol down to 1e-15. The cascade of two integrators converges directly when Newton starts from a nodeset taken from a settled 60 ms transient of the same deck, and it also converges after dynamic gmin stepping with a nodeset on the first integrator's two state nodes alone. So there is no missing DC path or second state. Newton's first step from the default start leaves the basin of a translinear loop of wide devices running at nanoamps. The kit resistor's vmax warning in the bias reference is a symptom of that divergence, not its cause. Nodesets from a transient that was only 10 ms long did not make the whole channel converge, so the benches use the transient itself.
+
+## The measure
+The first op_error_pct compared only the channel currents of the IQ copy (PQU) and of the loss device (MBU). At a Newton solution of the two-integrator cascade it read 0.37% with the first integrator's spare copies on a 0.9 V sink, and 5.63% with their drains on VDD, as X1U and X1L are in the signal path. A spare copy with its drain on VDD and its gate on the state tunnels 7.5 pA into the state through both overlaps (PSP terminal current ige), against 132 pA of IQ copy. A whole-channel transient at tt settled to the same 5.6% and stayed there from 30 to 40 ms, so no fallback length could have passed the old measure. The benches now take the terminal currents of every device on the state node (the IQ copy's drain, both copies' gates, the clamp switch and the loss device's source and bulk). These close KCL to 0.04 pA at the Newton solution of the cascade.
+
+Note that the spare copies feed this current into every state whose copy drains sit on VDD, at both halves. It is a common-mode offset of about 5% of IQ/2 at Q-max, not a state-proportional loss.
+
+## Slow modes
+A transient from zero (`tran` with uic, 10 us steps) shows what the fallback has to wait for. At tt the states settle within about 20 ms, and the old measure then sits at its 5.6% offset. At ss_cold the net current into the state is still 27% at 25 ms and falls below 2% only at about 42 ms, in step with the input servo, whose return was still 12 mV below the pin at 40 ms. The 10 ms servo was the slow mode, and it is now 2 ms (doc/notes/norton-return-servo.md). The envelope capacitor keeps drifting with its own 95 ms corner long after the states have settled (at tt from 1.198 V at 1 ms to 1.070 V at 40 ms), but at rest the threshold holds IQ at its Q-max value, so the drift does not reach the filter. A transient with steps of 2, 5 or 10 us stops with "timestep too small" at the servo node (`sensed`, or `rest` with a transconductance servo), so the fallback keeps 1 us steps.
+
+Each sweep makes its own operating point, so the benches run the sweep first and judge the point after it, which costs one fallback transient rather than two.
 
 ## Ring at rest
-The first fallback runs never settled, because the channel rang at rest. A transient at tt with no input, CLAMP held until 4 ms and then released, gave every integrator its designed bias (I0 = 1.01 nA, IQ/2 = 0.127 nA a side), yet the first state of the bandpass biquad swung by a steady 3.2 mV peak to peak near 1 kHz, IOUT by about 650 nA, and the AGC then held a limit cycle. The quiescent power read 21.5 uW. The cause was the coupling of each biquad's upper output copy to the next biquad's INA pin, and the fix is a cascode on each of those outputs (doc/notes/interstage-feedback.md). After the fix the idle transient rings down with Q near 9, and the quiescent power reads 12.9 uW, still above its limit, for reasons not yet found.
-
-## Fallback length
-After the fix, scratch copies of the ac_qmax deck at tt that differ only in the fallback transient read:
-
-| Fallback transient | op_error_pct |
-|---|---|
-| 1 us steps to 2 ms (the bench as committed) | 90.2 |
-| 1 us steps to 8 ms | 127 |
-| 1 us steps to 12 ms | 87.1 |
-| 1 us steps to 20 ms | 22.0 |
-| 1 us steps to 30 ms | 7.07 |
-| 1 us steps to 40 ms (about 9 minutes) | 5.42 |
-| 2 us or 10 us steps to 10 to 20 ms | 'timestep too small' at the fixture's servo node |
-| 200 us steps to 600 ms (before the fix) | stops at its first step |
-
-The error falls with a time constant of about 9 ms between 20 and 30 ms but only from 7.07% to 5.42% between 30 and 40 ms, so a slower mode remains. The fixture's 10 ms servo and the envelope filter are candidates that were not run apart. No fallback length tried gives a point within 2%, and a longer one would exceed the 8 minutes that a deck may take.
-
-## Sweeps only from a solution
-ac_qmax and noise_qmax run their sweeps only when op_error_pct is below 2%. On any other point they write no raw file, their post fails, and every row that they feed reads "not measured" instead of a figure from a point that is not a solution. Before this change ac_qmax printed a centre frequency of 983 Hz from a 2 ms point that was 90% off.
+The first fallback runs never settled, because the channel rang at rest. A transient at tt with no input, CLAMP held until 4 ms and then released, gave every integrator its designed bias (I0 = 1.01 nA, IQ/2 = 0.127 nA a side), yet the first state of the bandpass biquad swung by a steady 3.2 mV peak to peak near 1 kHz, IOUT by about 650 nA, and the AGC then held a limit cycle. The quiescent power read 21.5 uW. The cause was the coupling of each biquad's upper output copy to the next biquad's INA pin, and the fix is a cascode on each of those outputs (doc/notes/interstage-feedback.md).
 
 ## Attempts
-These runs are at tt on commit 5edb683.
+Commit 5edb683, tt:
 
-1. ac_qmax at tt as committed (2 ms fallback transient): op_error_pct 90.2, so no sweep is made and every row that it feeds reads "not measured".
-2. The same deck with a plain `op` and ngspice's default settings: dynamic gmin, true gmin and source stepping fail, and the transient operating point then stops with "timestep too small" at the servo node. Every node voltage of the failed solution is NaN, and just before it the kit's resistor model warns that the reference resistor of the bias core sees a voltage beyond its range. So Newton does not merely stall but diverges, and the servo node is where the divergence ends rather than its cause.
-3. The longer fallback transients of the table above: no length up to 40 ms reaches 2%.
+1. ac_qmax as committed (2 ms fallback transient): op_error_pct 90.2, no sweep.
+2. The same deck with a plain `op`: gmin and source stepping fail, and the transient operating point stops with "timestep too small" at the servo node, every node NaN.
+3. Fallback transients of 1 us steps to 8, 12, 20, 30 and 40 ms read 127%, 87.1%, 22.0%, 7.07% and 5.42% on the old measure.
 
-The next runs are a fixed return near the input pin's rest voltage in place of the servo with a plain `op`, then the channel without the AGC loop, then the bias core and the header alone, to find the first block that diverges.
+Commit 2d1cd3b and the scratch decks in the table above, tt: the bisection, and a plain `op` after a 10 ms transient's nodeset (fails).
+
+Benches as committed with this note (25 ms fallback in 1 us steps, sweep first, terminal-current measure, 2 ms servo), each from `signoff sim signoff/channel.toml BENCH --corner C --samples 0 --out /work/runs/channel/...`:
+
+| Bench, corner | op_error_pct | Figures |
+|---|---|---|
+| ac_qmax, tt | 0.456 | cf_hz 950.0, q_bp 7.12, q_lp2 6.98, q_lp3 6.84, q_lp4 5.96, q_spread_pct 19.5, peak_gain_db 66.3, bandwidth_hz 61.7 |
+| ac_qmax, ss_cold | 38.9 | no sweep |
+| noise_qmax, tt | 0.456 | in_rms_pa 6.57, peak_transimpedance_dbohm 165.6 |
+
+With the 10 ms servo, ac_qmax read op_error_pct 0.507 and q_spread_pct 23.7 at tt, 31.3 (no sweep) at ss_cold, and 0.0067 at ff_hot with Q of 3.51 to 3.91 and q_spread_pct 11.4. At ss_cold 25 ms is too short with either servo.
