@@ -46,6 +46,31 @@ Benches as committed with this note (25 ms fallback in 1 us steps, sweep first, 
 |---|---|---|
 | ac_qmax, tt | 0.456 | cf_hz 950.0, q_bp 7.12, q_lp2 6.98, q_lp3 6.84, q_lp4 5.96, q_spread_pct 19.5, peak_gain_db 66.3, bandwidth_hz 61.7 |
 | ac_qmax, ss_cold | 38.9 | no sweep |
+| ac_qmax, ff_hot | 0.0039 | cf_hz 1003.3, q_bp 3.91, q_lp2 3.86, q_lp3 3.68, q_lp4 3.51, q_spread_pct 11.5, peak_gain_db 44.4, bandwidth_hz 112.4 |
 | noise_qmax, tt | 0.456 | in_rms_pa 6.57, peak_transimpedance_dbohm 165.6 |
+| idle, tt | (not judged) | power_uw 1.72, idd_digital_na 0.22 |
+| tone_qmin, tt (unchanged bench) | (not judged) | thd_pct 15.7, output_dc_pct 278, envelope_drift_pct 309, iq_drift_pct 518 |
 
 With the 10 ms servo, ac_qmax read op_error_pct 0.507 and q_spread_pct 23.7 at tt, 31.3 (no sweep) at ss_cold, and 0.0067 at ff_hot with Q of 3.51 to 3.91 and q_spread_pct 11.4. At ss_cold 25 ms is too short with either servo.
+
+The idle bench read 12.9 uW while its transient started from the default 10 us fallback. Started from the 25 ms transient it reads 1.72 uW at tt, and the settled point of the .ac deck draws 1.49 uA from VDDA there (0.945 uA at ss_cold in a 60 ms transient from zero). So the quiescent power was a start-up excursion still decaying in the 6 to 8 ms window and not a standing current. The tone bench still starts from the default fallback, and its drifts show that its AGC has not settled within 30 ms.
+
+An .ic of VDD - 0.19 V on the sixteen state nodes does reach the fallback transient (a test deck showed that `optran` keeps .ic and holds time-dependent sources at their t = 0 value), but with it the transient stops with "timestep too small" at the servo node at tt and at ss_cold, even in 1 us steps. A CLAMP held high for the first 5 ms made a transient from zero stop at its first point.
+
+## Supply current at rest
+A scratch copy of the ac_qmax deck at tt with a 0 V source in the supply of every block, after the same 25 ms transient, gave 1.484 uA from VDDA:
+
+| Block | Current (nA) |
+|---|---|
+| Bandpass biquad (XB1) | 287.5 |
+| Lowpass biquads (XB2, XB3, XB4) | 281.9, 285.4, 334.3 |
+| Input splitter | 42.8 |
+| Output stage | 9.6 |
+| PTAT reference | 84.9 |
+| Mirror bank | 40.8 |
+| Q control | 58.6 |
+| Envelope rectifier | 29.0 |
+| Envelope lowpass | 25.4 |
+| Interface and the rest | 3.3 |
+
+The servo's return carried no current at that point, and VDDD drew 0.22 nA.
