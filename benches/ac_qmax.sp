@@ -9,6 +9,8 @@ set num_threads=1
 
 * Take the operating point from a transient of 25 ms, because Newton iteration diverges from its
 * default start on any two integrators in cascade. Steps above 1 us stop at the servo node.
+* At ss_cold the states need about 42 ms to recover from the start, so an unsettled point gets a
+* second transient of 45 ms.
 * CLAMP stays low, so the states run and the envelope rests at zero, which is the Q-max state.
 * The sweep makes its own operating point, so it runs first and the point is judged after it.
 optran 0 0 0 1u 25m 0
@@ -23,6 +25,15 @@ ac dec 200 100 10k
 let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
 let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
 let op_error_pct = 100*abs(loss/charge - 1)
+* settle longer where the first point is not a solution
+if op_error_pct >= 2
+echo "operating point not settled after 25 ms, second transient of 45 ms"
+optran 0 0 0 1u 45m 0
+ac dec 200 100 10k
+let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)
+end
 echo op_error_pct = $&op_error_pct
 
 * keep the sweep only from a point that is a solution, so that no figure comes from a fallback point

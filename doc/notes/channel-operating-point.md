@@ -26,7 +26,7 @@ Note that the spare copies feed this current into every state whose copy drains 
 ## Slow modes
 A transient from zero (`tran` with uic, 10 us steps) shows what the fallback has to wait for. At tt the states settle within about 20 ms, and the old measure then sits at its 5.6% offset. At ss_cold the net current into the state is still 27% at 25 ms and falls below 2% only at about 42 ms, in step with the input servo, whose return was still 12 mV below the pin at 40 ms. The 10 ms servo was the slow mode, and it is now 2 ms (doc/notes/norton-return-servo.md). The envelope capacitor keeps drifting with its own 95 ms corner long after the states have settled (at tt from 1.198 V at 1 ms to 1.070 V at 40 ms), but at rest the threshold holds IQ at its Q-max value, so the drift does not reach the filter. A transient with steps of 2, 5 or 10 us stops with "timestep too small" at the servo node (`sensed`, or `rest` with a transconductance servo), so the fallback keeps 1 us steps.
 
-Each sweep makes its own operating point, so the benches run the sweep first and judge the point after it, which costs one fallback transient rather than two.
+Each sweep makes its own operating point, so the benches run the sweep first and judge the point after it, which costs one fallback transient rather than two. Where that point is not a solution, they run a second transient of 45 ms and the sweep again. At tt and ff_hot the first transient is enough. At ss_cold a scratch copy of the deck with a single 45 ms transient read op_error_pct 0.438 after 532 s on a shared machine, while steps of 2 us stopped at the servo node at tt and at ss_cold.
 
 ## Ring at rest
 The first fallback runs never settled, because the channel rang at rest. A transient at tt with no input, CLAMP held until 4 ms and then released, gave every integrator its designed bias (I0 = 1.01 nA, IQ/2 = 0.127 nA a side), yet the first state of the bandpass biquad swung by a steady 3.2 mV peak to peak near 1 kHz, IOUT by about 650 nA, and the AGC then held a limit cycle. The quiescent power read 21.5 uW. The cause was the coupling of each biquad's upper output copy to the next biquad's INA pin, and the fix is a cascode on each of those outputs (doc/notes/interstage-feedback.md).
@@ -40,7 +40,7 @@ Commit 5edb683, tt:
 
 Commit 2d1cd3b and the scratch decks in the table above, tt: the bisection, and a plain `op` after a 10 ms transient's nodeset (fails).
 
-Benches as committed with this note (25 ms fallback in 1 us steps, sweep first, terminal-current measure, 2 ms servo), each from `signoff sim signoff/channel.toml BENCH --corner C --samples 0 --out /work/runs/channel/...`:
+Benches with a single 25 ms fallback in 1 us steps, sweep first, terminal-current measure and 2 ms servo, each from `signoff sim signoff/channel.toml BENCH --corner C --samples 0 --out /work/runs/channel/...`:
 
 | Bench, corner | op_error_pct | Figures |
 |---|---|---|
