@@ -46,12 +46,13 @@ Benches with a single 25 ms fallback in 1 us steps, sweep first, terminal-curren
 |---|---|---|
 | ac_qmax, tt | 0.456 | cf_hz 950.0, q_bp 7.12, q_lp2 6.98, q_lp3 6.84, q_lp4 5.96, q_spread_pct 19.5, peak_gain_db 66.3, bandwidth_hz 61.7 |
 | ac_qmax, ss_cold | 38.9 | no sweep |
+| ac_qmax, ss_cold, with the second 45 ms transient (commit a349a13) | 0.438 | cf_hz 810.8, q_bp 8.83, q_lp2 7.89, q_lp3 7.86, q_lp4 7.69, q_spread_pct 14.9, peak_gain_db 73.2, bandwidth_hz 40.9 |
 | ac_qmax, ff_hot | 0.0039 | cf_hz 1003.3, q_bp 3.91, q_lp2 3.86, q_lp3 3.68, q_lp4 3.51, q_spread_pct 11.5, peak_gain_db 44.4, bandwidth_hz 112.4 |
 | noise_qmax, tt | 0.456 | in_rms_pa 6.57, peak_transimpedance_dbohm 165.6 |
 | idle, tt | (not judged) | power_uw 1.72, idd_digital_na 0.22 |
 | tone_qmin, tt (unchanged bench) | (not judged) | thd_pct 15.7, output_dc_pct 278, envelope_drift_pct 309, iq_drift_pct 518 |
 
-With the 10 ms servo, ac_qmax read op_error_pct 0.507 and q_spread_pct 23.7 at tt, 31.3 (no sweep) at ss_cold, and 0.0067 at ff_hot with Q of 3.51 to 3.91 and q_spread_pct 11.4. At ss_cold 25 ms is too short with either servo.
+The tt run of commit a349a13 repeats the tt figures exactly, because its first transient is a solution there. With the 10 ms servo, ac_qmax read op_error_pct 0.507 and q_spread_pct 23.7 at tt, 31.3 (no sweep) at ss_cold, and 0.0067 at ff_hot with Q of 3.51 to 3.91 and q_spread_pct 11.4. At ss_cold 25 ms is too short with either servo.
 
 The idle bench read 12.9 uW while its transient started from the default 10 us fallback. Started from the 25 ms transient it reads 1.72 uW at tt, and the settled point of the .ac deck draws 1.49 uA from VDDA there (0.945 uA at ss_cold in a 60 ms transient from zero). So the quiescent power was a start-up excursion still decaying in the 6 to 8 ms window and not a standing current. The tone bench still starts from the default fallback, and its drifts show that its AGC has not settled within 30 ms.
 
@@ -74,3 +75,6 @@ A scratch copy of the ac_qmax deck at tt with a 0 V source in the supply of ever
 | Interface and the rest | 3.3 |
 
 The servo's return carried no current at that point, and VDDD drew 0.22 nA.
+
+## Open
+With an operating point at every corner, the channel's own figures now show two misses. The centre frequency at Q-max is 950 Hz at tt and 811 Hz at ss_cold, below the specification's 822.75 Hz there, so the design sits about 10% below the 1060 Hz that the corner spread needs. The fourth biquad's Q reads lower than the others' at tt (5.96 against 6.8 to 7.1), which puts the Q spread at 19.5% at tt, 14.9% at ss_cold and 11.5% at ff_hot.
