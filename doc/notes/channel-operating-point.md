@@ -1,6 +1,6 @@
 # Operating point of the whole channel
 
-With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a transient (`optran`) of 25 ms in 1 us steps, and they keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over its IQ copy, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
+With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a transient (`optran`) of 25 ms in 1 us steps, and they keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over the current that charges it, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
 
 ## Where Newton iteration fails
 Scratch decks at tt, each with a plain `op`, located the failure:
@@ -24,7 +24,7 @@ The first op_error_pct compared only the channel currents of the IQ copy (PQU) a
 Note that the spare copies feed this current into every state whose copy drains sit on VDD, at both halves. It is a common-mode offset of about 5% of IQ/2 at Q-max, not a state-proportional loss.
 
 ## Slow modes
-A transient from zero (`tran` with uic, 10 us steps) shows what the fallback has to wait for. At tt the states settle within about 20 ms, and the old measure then sits at its 5.6% offset. At ss_cold the net current into the state is still 27% at 25 ms and falls below 2% only at about 42 ms, in step with the input servo, whose return was still 12 mV below the pin at 40 ms. The 10 ms servo was the slow mode, and it is now 2 ms (doc/notes/norton-return-servo.md). The envelope capacitor keeps drifting with its own 95 ms corner long after the states have settled (at tt from 1.198 V at 1 ms to 1.070 V at 40 ms), but at rest the threshold holds IQ at its Q-max value, so the drift does not reach the filter. A transient with steps of 2, 5 or 10 us stops with "timestep too small" at the servo node (`sensed`, or `rest` with a transconductance servo), so the fallback keeps 1 us steps.
+A transient from zero (`tran` with uic, 10 us steps) shows what the fallback has to wait for. At tt the states settle within about 20 ms, and the old measure then sits at its 5.6% offset. At ss_cold the net current into the state is still 27% at 25 ms and falls below 2% only at about 41 ms. With the 10 ms servo the return was then still 12 mV below the pin, so the servo is now 2 ms (doc/notes/norton-return-servo.md), and it settles within 20 ms. The states still need about 42 ms at ss_cold with the faster servo, because the start pushes them about 80 mV below their rest level and they recover only at the slow rate that IQ/2C sets there. The envelope capacitor keeps drifting with its own 95 ms corner long after the states have settled (at tt from 1.198 V at 1 ms to 1.070 V at 40 ms), but at rest the threshold holds IQ at its Q-max value, so the drift does not reach the filter. A transient with steps of 2, 5 or 10 us stops with "timestep too small" at the servo node (`sensed`, or `rest` with a transconductance servo), so the fallback keeps 1 us steps.
 
 Each sweep makes its own operating point, so the benches run the sweep first and judge the point after it, which costs one fallback transient rather than two. Where that point is not a solution, they run a second transient of 45 ms and the sweep again. At tt and ff_hot the first transient is enough. At ss_cold a scratch copy of the deck with a single 45 ms transient read op_error_pct 0.438 after 532 s on a shared machine, while steps of 2 us stopped at the servo node at tt and at ss_cold.
 
@@ -50,7 +50,7 @@ Benches with a single 25 ms fallback in 1 us steps, sweep first, terminal-curren
 | ac_qmax, ff_hot | 0.0039 | cf_hz 1003.3, q_bp 3.91, q_lp2 3.86, q_lp3 3.68, q_lp4 3.51, q_spread_pct 11.5, peak_gain_db 44.4, bandwidth_hz 112.4 |
 | noise_qmax, tt | 0.456 | in_rms_pa 6.57, peak_transimpedance_dbohm 165.6 |
 | idle, tt | (not judged) | power_uw 1.72, idd_digital_na 0.22 |
-| tone_qmin, tt (unchanged bench) | (not judged) | thd_pct 15.7, output_dc_pct 278, envelope_drift_pct 309, iq_drift_pct 518 |
+| tone_qmin, tt (its own start, 2 ms servo) | (not judged) | thd_pct 15.7, output_dc_pct 278, envelope_drift_pct 309, iq_drift_pct 518 |
 
 The tt run of commit a349a13 repeats the tt figures exactly, because its first transient is a solution there. With the 10 ms servo, ac_qmax read op_error_pct 0.507 and q_spread_pct 23.7 at tt, 31.3 (no sweep) at ss_cold, and 0.0067 at ff_hot with Q of 3.51 to 3.91 and q_spread_pct 11.4. At ss_cold 25 ms is too short with either servo.
 
@@ -77,6 +77,6 @@ A scratch copy of the ac_qmax deck at tt with a 0 V source in the supply of ever
 The servo's return carried no current at that point, and VDDD drew 0.22 nA.
 
 ## Open
-With an operating point at every corner, the channel's own figures now show two misses. The centre frequency at Q-max is 950 Hz at tt and 811 Hz at ss_cold, below the specification's 822.75 Hz there, so the design sits about 10% below the 1060 Hz that the corner spread needs. The fourth biquad's Q reads lower than the others' at tt (5.96 against 6.8 to 7.1), which puts the Q spread at 19.5% at tt, 14.9% at ss_cold and 11.5% at ff_hot.
+With an operating point at every corner, the channel's own figures now show three misses. The centre frequency at Q-max is 950 Hz at tt and 811 Hz at ss_cold, below the specification's 822.75 Hz there, so the design sits about 10% below the 1060 Hz that the corner spread needs. The fourth biquad's Q reads lower than the others' at tt (5.96 against 6.8 to 7.1), which puts the Q spread at 19.5% at tt, 14.9% at ss_cold and 11.5% at ff_hot.
 
-The ring-down bench now starts from a 45 ms transient in 1 us steps, because its former fallback of 10 us steps to 600 ms stopped at the servo node. From that start it reads a ring at 1011.8 Hz decaying at 131 /s at tt (q_max 24.3), and 984.6 Hz decaying at 626 /s at ff_hot (q_max 4.97), so the channel_q_max row misses at both (6 to 10). The .ac Q of the single biquads at tt is 6.0 to 7.1, so the slow decay at tt is a mode that the single biquads do not show, and it has not been traced yet.
+The ring-down bench now starts from a 45 ms transient in 1 us steps, because its former fallback of 10 us steps to 600 ms stopped at the servo node. From that start it reads a ring at 1011.8 Hz decaying at 131 /s at tt (q_max 24.3), and 984.6 Hz decaying at 626 /s at ff_hot (q_max 4.97), so the channel_q_max row misses at both (6 to 10). The .ac of the same channel gives each biquad a Q of 6.0 to 7.1 at tt from its own states, so the slow decay at tt comes from a mode that those figures do not show, and it has not been traced yet.
