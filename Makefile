@@ -8,7 +8,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings
+.PHONY: all netlists rtl layout layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings sweep
 
 all: netlists rtl layout
 
@@ -87,3 +87,10 @@ clean:
 # each block's shortest bench at the crossings, outside CI
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# model sweeps of compression and THD at every corner, recorded with their commit, failures too
+sweep: all
+	@mkdir -p build/sweeps
+	-signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/sweeps/model > build/sweeps/model.log 2>&1
+	$(PYTHON) tools/model_sweep.py build/sweeps/model --output doc/model-sweep.md

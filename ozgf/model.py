@@ -71,7 +71,8 @@ class Channel:
     q_max: float
     q_min: float
     zero_ratio: float
-    stage_gain: float
+    gain_max: float
+    gain_min: float
     output_gain: float
     copy_ratio: float
 
@@ -86,17 +87,25 @@ class Channel:
     noise_frequency: np.ndarray
     noise_density: np.ndarray
 
-    # harmonic ratios of one biquad at Q-min against the tone's peak amplitude
+    # one biquad at Q-min against the tone's peak amplitude: harmonic ratios, and the
+    # fundamental over its small-signal value
     thd_input: np.ndarray
     second_harmonic: np.ndarray
     third_harmonic: np.ndarray
+    fundamental_ratio: np.ndarray
+
+    # the same for the last biquad into the output stage, read at IOUT
+    last_second_harmonic: np.ndarray
+    last_third_harmonic: np.ndarray
+    last_fundamental_ratio: np.ndarray
 
     extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("rectifier_input", "envelope_output", "law_envelope", "law_ratio",
                      "noise_frequency", "noise_density", "thd_input", "second_harmonic",
-                     "third_harmonic"):
+                     "third_harmonic", "fundamental_ratio", "last_second_harmonic",
+                     "last_third_harmonic", "last_fundamental_ratio"):
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         if not self.r_min > self.r_max > 0:
             raise MeasurementError("the Q-min point must have the larger IQ/I0")
@@ -111,6 +120,18 @@ class Channel:
         damping = 1 / self.q_max + weight * (1 / self.q_min - 1 / self.q_max)
         f0 = self.f0_max + weight * (self.f0_min - self.f0_max)
         return f0, 1 / damping
+
+    def stage_gain(self, ratio):
+        """Low-frequency current gain of one biquad at r = IQ/I0."""
+        weight = (ratio - self.r_max) / (self.r_min - self.r_max)
+        return self.gain_max + weight * (self.gain_min - self.gain_max)
+
+    def large_signal(self, level, last=False):
+        """Fundamental of one biquad over its small-signal value, 1 / (1 + a level^p)."""
+        ratio = self.last_fundamental_ratio if last else self.fundamental_ratio
+        loss = np.maximum(1 / ratio - 1, 1e-12)
+        scale, slope = power_law(self.thd_input, loss)
+        return 1 / (1 + scale * level ** slope)
 
     def ratio_for_q(self, q):
         """IQ/I0 that gives the Q asked, on the same straight line in 1/Q."""
@@ -128,7 +149,20 @@ class Channel:
     def response(self, frequency, ratio):
         """Transfer from the input pin to IOUT at r = IQ/I0."""
         f0, q = self.pole(ratio)
-        return self.output_gain * self.stage_gain ** 4 * ozgf(frequency, f0, q, self.zero_ratio)
+        return self.output_gain * self.stage_gain(ratio) ** 4 * ozgf(frequency, f0, q, self.zero_ratio)
+
+    def stages(self, ratio):
+        """The four biquads' transfers at r = IQ/I0, with their gains."""
+        f0, q = self.pole(ratio)
+        gain = self.stage_gain(ratio)
+        return [lambda f: gain * bandpass(f, f0, q, self.zero_ratio)] + [lambda f: gain * lowpass(f, f0, q)] * 3
+
+    def tone_output(self, amplitude, frequency, ratio):
+        """Output peak for an input tone, each biquad compressing at its own input level."""
+        level = amplitude
+        for index, stage in enumerate(self.stages(ratio)):
+            level = level * abs(stage(frequency)) * self.large_signal(level, last=index == 3)
+        return self.output_gain * level
 
     def peak(self, ratio, points=4001):
         """Peak gain (linear), its frequency and the -3 dB bandwidth at r = IQ/I0."""
@@ -165,7 +199,7 @@ class Channel:
         low, high = self.law_ratio.min(), self.law_ratio.max()
 
         def excess(ratio):
-            output = amplitude * abs(self.response(frequency, ratio))
+            output = self.tone_output(amplitude, frequency, ratio)
             return self.law(self.tone_envelope(output)) - ratio
 
         if excess(low) <= 0:
@@ -174,7 +208,7 @@ class Channel:
             ratio = high
         else:
             ratio = optimize.brentq(excess, low, high, xtol=1e-9)
-        return ratio, amplitude * abs(self.response(frequency, ratio))
+        return ratio, self.tone_output(amplitude, frequency, ratio)
 
     def compression(self, amplitudes, frequency):
         """Output peak against input peak at one frequency, with the loop settled."""
@@ -215,31 +249,32 @@ class Channel:
 
     # Distortion
 
-    def harmonic_laws(self):
-        """Power laws of the second and third harmonic ratios of one biquad."""
+    def harmonic_laws(self, last=False):
+        """Power laws of the second and third harmonic ratios of one biquad, or of the last one."""
+        if last:
+            return (power_law(self.thd_input, self.last_second_harmonic),
+                    power_law(self.thd_input, self.last_third_harmonic))
         return (power_law(self.thd_input, self.second_harmonic),
                 power_law(self.thd_input, self.third_harmonic))
 
     def thd(self, amplitude, frequency):
         """THD in percent at IOUT at Q-min for a tone of the given input peak.
 
-        Each biquad adds the harmonics of one simulated biquad at its own input level, and
-        the later biquads filter them. The contributions of one order add in amplitude,
-        which is the worst phase.
+        Each biquad adds the harmonics of one simulated biquad at its own input level, the last
+        one those of a biquad into the output stage, and the later biquads filter them. The
+        contributions of one order add in amplitude, which is the worst phase.
         """
-        laws = self.harmonic_laws()
-        f0, q = self.pole(self.r_min)
-        stages = [lambda f: bandpass(f, f0, q, self.zero_ratio)] + [lambda f: lowpass(f, f0, q)] * 3
+        stages = self.stages(self.r_min)
         level = amplitude
         totals = np.zeros(2)
         for index in range(4):
-            for order, (scale, slope) in enumerate(laws):
+            for order, (scale, slope) in enumerate(self.harmonic_laws(last=index == 3)):
                 harmonic = (order + 2) * frequency
                 carried = 1.0
                 for later in stages[index + 1:]:
                     carried *= abs(later(harmonic)) / abs(later(frequency))
                 totals[order] += scale * level ** slope * carried
-            level *= self.stage_gain * abs(stages[index](frequency))
+            level = level * abs(stages[index](frequency)) * self.large_signal(level, last=index == 3)
         return float(100 * np.sqrt(np.sum(totals ** 2)))
 
     def thd_limit_input(self, limit_percent, frequency, low, high):

@@ -23,14 +23,17 @@ def made_up_channel(**changes):
     drive = np.linspace(-1e-6, 1e-6, 2001)
     settings = dict(
         r_max=0.125, r_min=1.0, f0_max=F0, f0_min=F0, q_max=8.0, q_min=1.0, zero_ratio=0.1,
-        stage_gain=1.0, output_gain=1.0, copy_ratio=1.0,
+        gain_max=1.0, gain_min=1.0, output_gain=1.0, copy_ratio=1.0,
         rectifier_input=drive, envelope_output=np.abs(drive),
         law_envelope=np.array([0.0, 1e-6]), law_ratio=np.array([0.125, 1.0]), envelope_tau=0.1,
         noise_frequency=np.array([1.0, 1e5]), noise_density=np.array([1e-13, 1e-13]),
         thd_input=np.array([0.5e-6, 1e-6, 2e-6]),
         second_harmonic=np.array([1e-5, 1e-5, 1e-5]),
-        third_harmonic=np.array([0.25e-2, 1e-2, 4e-2]))
+        third_harmonic=np.array([0.25e-2, 1e-2, 4e-2]),
+        fundamental_ratio=np.array([1.0, 1.0, 1.0]))
     settings.update(changes)
+    for name in ("second_harmonic", "third_harmonic", "fundamental_ratio"):
+        settings.setdefault("last_" + name, settings[name])
     return model.Channel(**settings)
 
 
@@ -66,7 +69,7 @@ def test_pole_law_between_the_two_points():
 
 def test_peak_and_bandwidth_at_q_max():
     print("checking the channel's peak gain and -3 dB width")
-    channel = made_up_channel(stage_gain=2.0, output_gain=0.5)
+    channel = made_up_channel(gain_max=2.0, output_gain=0.5)
     peak, where, width = channel.peak(0.125)
     assert peak == pytest.approx(0.5 * 2.0 ** 4 * 8.0 ** 4 * np.sqrt(1.01), rel=0.02)
     assert where == pytest.approx(F0, rel=0.02)
@@ -246,3 +249,32 @@ def test_parameters_rebuild_the_channel():
     channel = made_up_channel()
     again = model.Channel(**channel.parameters())
     assert again.peak(0.3)[0] == pytest.approx(channel.peak(0.3)[0], rel=1e-12)
+
+
+def test_stage_gain_between_the_two_points():
+    print("checking the biquad gain between Q-max and Q-min")
+    channel = made_up_channel(gain_max=1.0, gain_min=0.8)
+    assert channel.stage_gain(0.5625) == pytest.approx(0.9)
+
+
+def test_large_signal_law():
+    print("checking the fundamental's compression law of one biquad")
+    levels = np.array([0.5e-6, 1e-6, 2e-6])
+    channel = made_up_channel(fundamental_ratio=1 / (1 + 0.2 * (levels / 1e-6) ** 0.5))
+    assert channel.large_signal(4e-6) == pytest.approx(1 / (1 + 0.2 * 2.0), rel=1e-6)
+    assert channel.large_signal(1e-12) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_tone_output_small_signal():
+    print("checking that a small tone sees the small-signal gain")
+    channel = made_up_channel(output_gain=1.2)
+    assert channel.tone_output(1e-12, 900.0, 0.5) == pytest.approx(
+        1e-12 * abs(channel.response(900.0, 0.5)), rel=1e-9)
+
+
+def test_last_stage_harmonics_count_once():
+    print("checking that the last biquad's own harmonics enter once, unfiltered")
+    quiet = np.array([1e-9, 1e-9, 1e-9])
+    channel = made_up_channel(zero_ratio=1.0, second_harmonic=quiet, third_harmonic=quiet,
+                              last_second_harmonic=quiet, last_third_harmonic=np.array([2e-2, 2e-2, 2e-2]))
+    assert channel.thd(1e-6, 1e-3) == pytest.approx(2.0, rel=1e-3)
