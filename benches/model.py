@@ -202,7 +202,7 @@ write biquad_{label}.raw i(vou) i(vol)
 """
     body += TONES.format(i0=i0) % {"raw": "tones.raw", "vectors": "i(vou) i(vol)"}
     body += ".endc"
-    return body, ["op_error_pct_qmax", "op_error_pct_qmin"]
+    return body, ["op_error_pct_qmax", "op_error_pct_qmin", "rest_v"]
 
 
 def output_deck(bias):
@@ -309,11 +309,9 @@ ven EN 0 {vddd}
 vclamp CLAMP 0 0
 vmute MUTE 0 0
 
-* Norton source at the input, returned to the pin's rest voltage by a slow servo
-esense sensed 0 IIN 0 1
-rservo sensed rest 10meg noisy=0
-cservo rest 0 1n
-ereturn return 0 rest 0 1
+* Norton source at the input, returned to the pin's rest voltage in the biquad deck, because
+* the 10 ms servo of the transistor benches is still moving at the end of a short fallback
+vreturn return 0 {rest}
 rsource IIN return 100meg
 csource IIN return 2p
 isource return IIN dc 0 ac 1
@@ -332,10 +330,10 @@ xdut VDDA VDDD 0 EN CLAMP MUTE VDDA_OK IIN IOUT ENV_L1 0 0 0 ENV_OUT VDDS channe
 """
 
 
-def channel_deck():
+def channel_deck(rest):
     """Whole channel, .ac at Q-min (envelope held) and at Q-max (envelope at rest)."""
     body = f"""{inline(os.path.join(ROOT, 'spice/channel.spice'))}
-.param hold=2u
+.param hold=2u rest={rest:.6f}
 {CHANNEL_FIXTURE}
 .control
 set num_threads=1
@@ -545,7 +543,8 @@ def main():
     print(f"model.thd_input_ua = {thd_input * 1e6:.5g}")
     print(f"model.dr_db = {dr_db:.5g}")
     print(f"model.idle_q = {idle_q:.5g}")
-    print(f"model.idle_q_loss_pct = {100 * (1 - idle_q / q_zero):.5g}")
+    print(f"model.q_zero_envelope = {q_zero:.5g}")
+    print(f"model.idle_q_error_pct = {100 * abs(idle_q / q_zero - 1):.5g}")
 
     # response family, compression and THD curves
     frequency = np.geomspace(100, 10e3, 401)
@@ -569,7 +568,7 @@ def main():
     # transistor runs of the whole channel
     status = 0
     try:
-        body, needed = channel_deck()
+        body, needed = channel_deck(figures["rest_v"])
         figures = run_deck("channel", "Model: whole channel at Q-min and Q-max", body, needed)
     except SimulationError as error:
         print(f"error: {error}")

@@ -57,7 +57,7 @@ Every filter deck prints the ratio of the first upper state's charge current to 
 | model.dr_db | Dynamic range, 5% THD input at Q-min over the noise floor at Q-max |
 | model.gain_error_db | Model's peak gain at Q-min against the whole channel's .ac at Q-min |
 | model.qmax_gain_error_db, model.qmax_bandwidth_error_pct | The same comparison at Q-max, peak gain and −3 dB width |
-| model.idle_q, model.idle_q_loss_pct | Q at rest with the channel's own noise, and its loss against the model's Q at zero envelope |
+| model.idle_q, model.idle_q_error_pct | Q at rest with the channel's own noise, and its difference from the model's Q at zero envelope |
 | model.cf_hz | Peak frequency of the model at Q-max |
 
 The bench writes model.json in its run folder with the response family, the compression and THD curves, the noise density, these figures and every parameter, from which `tools/model_sweep.py` rebuilds the model.
