@@ -473,7 +473,7 @@ def main():
         bias_body, bias_needed = bias_deck()
         bias = run_deck("bias", "Model: bias core line currents", bias_body, bias_needed)
         for name in ("i0_1", "iz", "itail", "iofs"):
-            print(f"model.line_{name}_na = {bias['line_' + name] * 1e9:.5g}")
+            print(f"line_{name}_na = {bias['line_' + name] * 1e9:.5g}")
 
         body, needed = biquad_deck(bias)
         figures = run_deck("biquad", "Model: splitter and lowpass biquad", body, needed)
@@ -534,17 +534,17 @@ def main():
     }
     for key, value in parameters.items():
         if not isinstance(value, dict):
-            print(f"model.{key} = {value:.6g}")
+            print(f"{key} = {value:.6g}")
     peak, centre, width = channel.peak(channel.idle_ratio())
-    print(f"model.cf_hz = {centre:.5g}")
-    print(f"model.qmax_peak_db = {20 * np.log10(peak):.5g}")
-    print(f"model.qmax_bandwidth_hz = {width:.5g}")
-    print(f"model.noise_floor_pa = {floor * 1e12:.5g}")
-    print(f"model.thd_input_ua = {thd_input * 1e6:.5g}")
-    print(f"model.dr_db = {dr_db:.5g}")
-    print(f"model.idle_q = {idle_q:.5g}")
-    print(f"model.q_zero_envelope = {q_zero:.5g}")
-    print(f"model.idle_q_error_pct = {100 * abs(idle_q / q_zero - 1):.5g}")
+    print(f"cf_hz = {centre:.5g}")
+    print(f"qmax_peak_db = {20 * np.log10(peak):.5g}")
+    print(f"qmax_bandwidth_hz = {width:.5g}")
+    print(f"noise_floor_pa = {floor * 1e12:.5g}")
+    print(f"thd_input_ua = {thd_input * 1e6:.5g}")
+    print(f"dr_db = {dr_db:.5g}")
+    print(f"idle_q = {idle_q:.5g}")
+    print(f"q_zero_envelope = {q_zero:.5g}")
+    print(f"idle_q_error_pct = {100 * abs(idle_q / q_zero - 1):.5g}")
 
     # response family, compression and THD curves
     frequency = np.geomspace(100, 10e3, 401)
@@ -578,7 +578,7 @@ def main():
         key = f"channel_op_error_pct_{label}"
         if key not in figures:
             continue
-        print(f"model.{key} = {figures[key]:.5g}")
+        print(f"{key} = {figures[key]:.5g}")
         if figures[key] >= OPERATING_POINT_LIMIT_PCT:
             print(f"model: the whole channel's operating point at {label} is not a solution, "
                   f"no comparison printed")
@@ -595,14 +595,14 @@ def main():
         model_peak, _, model_width = channel.peak(ratio)
         error_db = 20 * np.log10(model_peak / transistor_peak)
         if label == "qmin":
-            print(f"model.gain_error_db = {abs(error_db):.5g}")
+            print(f"gain_error_db = {abs(error_db):.5g}")
             results["gain_error_db"] = abs(error_db)
         else:
-            print(f"model.qmax_gain_error_db = {abs(error_db):.5g}")
-            print(f"model.qmax_bandwidth_error_pct = {100 * abs(model_width / transistor_width - 1):.5g}")
+            print(f"qmax_gain_error_db = {abs(error_db):.5g}")
+            print(f"qmax_bandwidth_error_pct = {100 * abs(model_width / transistor_width - 1):.5g}")
             results["qmax_gain_error_db"] = abs(error_db)
-        print(f"model.{label}_transistor_peak_db = {20 * np.log10(transistor_peak):.5g}")
-        print(f"model.{label}_model_peak_db = {20 * np.log10(model_peak):.5g}")
+        print(f"{label}_transistor_peak_db = {20 * np.log10(transistor_peak):.5g}")
+        print(f"{label}_model_peak_db = {20 * np.log10(model_peak):.5g}")
 
     with open(os.path.join(folder(), "model.json"), "w") as handle:
         json.dump(results, handle, indent=1)
