@@ -18,9 +18,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TONE_HZ = 1097.0
 THD_LIMIT_PCT = 5.0
 THD_LEVELS = (0.5e-6, 1e-6, 2e-6)
+# The harmonic laws are trusted to half again the largest simulated tone, the top of the compression sweep.
+THD_SEARCH_TOP = 1.5 * THD_LEVELS[-1]
 NOISE_BAND = (100.0, 10e3)
 IDLE_BAND = (10.0, 20e3)
 OPERATING_POINT_LIMIT_PCT = 2.0
+OPERATING_POINT_DRIFT_PCT = 0.01
 
 
 class SimulationError(RuntimeError):
@@ -100,8 +103,19 @@ cn iin rest 2p
 # Newton iteration fails at ss_cold for the filter's blocks, so the last fallback is a long transient.
 FALLBACK = "optran 0 0 0 10u 60m 0"
 
+# A point off the charge balance by the leakage at ff_hot can still be a solution, so such a
+# point is kept only if a transient started from it leaves the state's charge current still.
 OPERATING_POINT = """let op_error_pct = 100*abs(@n.xb.x1.xmbu.nsg13_lv_pmos[ids]/@n.xb.x1.xpqu.nsg13_lv_pmos[ids] - 1)
 echo op_error_pct_%(label)s = $&op_error_pct
+let drift_pct = 0
+if op_error_pct >= 2
+save all @n.xb.x1.xmbu.nsg13_lv_pmos[ids]
+tran 10u 1m
+let charge = @n.xb.x1.xmbu.nsg13_lv_pmos[ids]
+let drift_pct = 100*abs(charge[length(charge) - 1]/charge[0] - 1)
+setplot previous
+end
+echo op_drift_pct_%(label)s = $&drift_pct
 """
 
 REST_VOLTAGE = """* set the Norton return to the pin's rest voltage
@@ -202,7 +216,7 @@ write biquad_{label}.raw i(vou) i(vol)
 """
     body += TONES.format(i0=i0) % {"raw": "tones.raw", "vectors": "i(vou) i(vol)"}
     body += ".endc"
-    return body, ["op_error_pct_qmax", "op_error_pct_qmin", "rest_v"]
+    return body, ["op_error_pct_qmax", "op_error_pct_qmin", "op_drift_pct_qmax", "op_drift_pct_qmin", "rest_v"]
 
 
 def output_deck(bias):
@@ -237,7 +251,7 @@ ac dec 100 20 50k
 write output.raw i(vou) i(vol) i(viout) i(vienv)
 {TONES.format(i0=i0) % {"raw": "output_tones.raw", "vectors": "i(viout)"}}
 .endc"""
-    return body, ["op_error_pct_output"]
+    return body, ["op_error_pct_output", "op_drift_pct_output"]
 
 
 def noise_deck(bias):
@@ -265,7 +279,7 @@ noise v(sense) iin dec 50 5 40k
 setplot previous
 write noise.raw inoise_spectrum
 .endc"""
-    return body, ["op_error_pct_noise"]
+    return body, ["op_error_pct_noise", "op_drift_pct_noise"]
 
 
 def agc_deck(bias):
@@ -365,8 +379,13 @@ end
 
 def refuse_fallback(figures, label):
     error = figures[f"op_error_pct_{label}"]
+    drift = figures[f"op_drift_pct_{label}"]
+    if error >= OPERATING_POINT_LIMIT_PCT and drift >= OPERATING_POINT_DRIFT_PCT:
+        raise SimulationError(f"{label}: operating point {error:.3g}% off and moving {drift:.3g}% in 1 ms, "
+                              "not a solution")
     if error >= OPERATING_POINT_LIMIT_PCT:
-        raise SimulationError(f"{label}: operating point {error:.3g}% off, not a solution")
+        print(f"model: {label}: operating point {error:.3g}% off the charge balance but still within "
+              f"{drift:.3g}% over 1 ms, kept as a solution")
 
 
 def biquad_parameters(figures):
@@ -514,7 +533,13 @@ def main():
     # model figures
     try:
         floor = channel.noise_floor(*NOISE_BAND)
-        thd_input = channel.thd_limit_input(THD_LIMIT_PCT, TONE_HZ, 1e-9, 1e-3)
+        capped = channel.thd(THD_SEARCH_TOP, TONE_HZ) < THD_LIMIT_PCT
+        if capped:
+            print(f"model: THD stays below {THD_LIMIT_PCT:g}% up to {THD_SEARCH_TOP:g} A, "
+                  "so the dynamic range is taken there and is a lower bound")
+            thd_input = THD_SEARCH_TOP
+        else:
+            thd_input = channel.thd_limit_input(THD_LIMIT_PCT, TONE_HZ, 1e-9, THD_SEARCH_TOP)
         dr_db = dynamic_range_db(thd_input, floor)
         idle_q, idle_ratio = channel.idle_q(*IDLE_BAND)
         q_zero = channel.pole(channel.idle_ratio())[1]
@@ -541,6 +566,7 @@ def main():
     print(f"qmax_bandwidth_hz = {width:.5g}")
     print(f"noise_floor_pa = {floor * 1e12:.5g}")
     print(f"thd_input_ua = {thd_input * 1e6:.5g}")
+    print(f"thd_input_capped = {int(capped)}")
     print(f"dr_db = {dr_db:.5g}")
     print(f"idle_q = {idle_q:.5g}")
     print(f"q_zero_envelope = {q_zero:.5g}")
@@ -560,7 +586,7 @@ def main():
         "compression": {"input_a": inputs.tolist(), "output_a": outputs.tolist()},
         "thd": {"input_a": thd_inputs.tolist(), "thd_percent": thd_curve},
         "noise": {"frequency_hz": noise_frequency.tolist(), "density_a_rthz": noise_density.tolist()},
-        "noise_floor_a": floor, "thd_input_a": thd_input, "dr_db": dr_db,
+        "noise_floor_a": floor, "thd_input_a": thd_input, "thd_input_capped": bool(capped), "dr_db": dr_db,
         "idle_q": idle_q, "idle_ratio": idle_ratio, "parameters": parameters,
         "channel": channel.parameters(),
     })

@@ -216,7 +216,8 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch):
     module = bench()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        module.biquad_parameters({"op_error_pct_qmax": 0.1, "op_error_pct_qmin": 0.1})
+        module.biquad_parameters({"op_error_pct_qmax": 0.1, "op_error_pct_qmin": 0.1,
+                                  "op_drift_pct_qmax": 0, "op_drift_pct_qmin": 0})
 
 
 def test_garbled_raw_file_fails(tmp_path, monkeypatch):
@@ -225,16 +226,24 @@ def test_garbled_raw_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "noise.raw").write_bytes(b"Title: x\nNo. Variables: 2\n\x00\x01garbage")
     with pytest.raises(MeasurementError):
-        module.noise_parameters({"op_error_pct_noise": 0.1})
+        module.noise_parameters({"op_error_pct_noise": 0.1, "op_drift_pct_noise": 0})
 
 
 def test_fallback_point_fails():
     print("checking that a block point that is not a solution fails")
     module = bench()
     with pytest.raises(module.SimulationError):
-        module.biquad_parameters({"op_error_pct_qmax": 5.0, "op_error_pct_qmin": 0.1})
+        module.biquad_parameters({"op_error_pct_qmax": 5.0, "op_error_pct_qmin": 0.1,
+                                  "op_drift_pct_qmax": 0.5, "op_drift_pct_qmin": 0})
     with pytest.raises(module.SimulationError):
-        module.noise_parameters({"op_error_pct_noise": 2.5})
+        module.noise_parameters({"op_error_pct_noise": 2.5, "op_drift_pct_noise": 0.02})
+
+
+def test_still_point_off_balance_is_kept(tmp_path, monkeypatch):
+    print("checking that a point off the balance but still is taken as a solution")
+    module = bench()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    module.refuse_fallback({"op_error_pct_qmin": 3.4, "op_drift_pct_qmin": 0.001}, "qmin")
 
 
 def test_ratio_for_q_inverts_the_pole_law():

@@ -56,8 +56,13 @@ def corner_section(folder, corner):
     for amplitude in np.geomspace(1e-8, 3e-6, 16):
         lines.append(f"| {amplitude:.3g} | {channel.thd(amplitude, TONE_HZ):.3g} |")
     lines.append("")
-    lines.append(f"The model's 5% THD input is {results['thd_input_a'] * 1e6:.3g} uA peak, its noise floor "
-                 f"{results['noise_floor_a'] * 1e12:.3g} pA rms and its dynamic range {results['dr_db']:.1f} dB.")
+    if results.get("thd_input_capped"):
+        lines.append(f"The model's THD stays below 5% up to {results['thd_input_a'] * 1e6:.3g} uA peak, the top of "
+                     f"its harmonic laws, so its dynamic range of {results['dr_db']:.1f} dB over a noise floor of "
+                     f"{results['noise_floor_a'] * 1e12:.3g} pA rms is a lower bound.")
+    else:
+        lines.append(f"The model's 5% THD input is {results['thd_input_a'] * 1e6:.3g} uA peak, its noise floor "
+                     f"{results['noise_floor_a'] * 1e12:.3g} pA rms and its dynamic range {results['dr_db']:.1f} dB.")
     lines.append("")
     return lines, True
 
