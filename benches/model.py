@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from ozgf import measure, rawfile  # noqa: E402
-from ozgf.model import Channel, dynamic_range_db  # noqa: E402
+from ozgf.model import Channel, dynamic_range_db, fit_numerator  # noqa: E402
 from ozgf.rawfile import MeasurementError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -180,7 +180,7 @@ write %(raw)s %(vectors)s
 
 
 def biquad_deck(bias):
-    """Splitter and one lowpass biquad into a fixed sink, at both ends of the IQ range."""
+    """Splitter and two lowpass biquads joined by the interstage cascode, at both ends of the IQ range."""
     i0 = bias["line_i0_1"]
     body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
 .option abstol=1e-15
@@ -189,11 +189,25 @@ def biquad_deck(bias):
 {bias_sources(bias)}
 {NORTON_INPUT}
 xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
-xb vdd 0 l0 u0 ou ol gu gl p1u p1l i0 ib iqu iql clampb biquad_lp
-vou ou sink 0
-vol ol sink 0
+xb vdd 0 l0 u0 oc ol gu gl p1u p1l i0 ib iqu iql clampb biquad_lp
 vp1u p1u sink 0
 vp1l p1l sink 0
+
+* second biquad behind the cascode, as in the signal path
+xca ou ib oc oc sg13_lv_pmos w=60u l=0.5u ng=30 m=1
+vmu ou u1 0
+vml ol l1 0
+xb2 vdd 0 u1 l1 ou2 ol2 gu2 gl2 vdd vdd i02 ib2 iqu2 iql2 clampb biquad_lp
+ii02 i02 0 {i0:.6e}
+iib2 ib2 0 {bias['line_ib_1']:.6e}
+iqu2 iqu2 0 {{iq}}
+iql2 iql2 0 {{iq}}
+cwi02 i02 0 1p
+cwib2 ib2 0 1p
+cwqu2 iqu2 0 1p
+cwql2 iql2 0 1p
+vou ou2 sink 0
+vol ol2 sink 0
 vsink sink 0 0.9
 
 .control
@@ -209,17 +223,16 @@ alterparam iq={i0 * ratio:.6e}
 reset
 {FALLBACK}
 alter vrest dc = $restv
-op
-{OPERATING_POINT % {'label': label}}
 ac dec 100 20 50k
-write biquad_{label}.raw i(vou) i(vol)
+write biquad_{label}.raw i(vmu) i(vml) i(vou) i(vol)
+{OPERATING_POINT % {'label': label}}
 """
-    body += TONES.format(i0=i0) % {"raw": "tones.raw", "vectors": "i(vou) i(vol)"}
+    body += TONES.format(i0=i0) % {"raw": "tones.raw", "vectors": "i(vmu) i(vml)"}
     body += ".endc"
     return body, ["op_error_pct_qmax", "op_error_pct_qmin", "op_drift_pct_qmax", "op_drift_pct_qmin", "rest_v"]
 
 
-def output_deck(bias):
+def output_deck(bias, rest):
     """Splitter, one lowpass biquad, the interstage cascode and the output stage at Q-min."""
     i0 = bias["line_i0_1"]
     body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
@@ -245,16 +258,17 @@ vienv ienv 0 {{vdd/2}}
 .control
 set num_threads=1
 {FALLBACK}
-{REST_VOLTAGE}
-{OPERATING_POINT % {'label': 'output'}}
+set restv = {rest:.6f}
+alter vrest dc = $restv
 ac dec 100 20 50k
 write output.raw i(vou) i(vol) i(viout) i(vienv)
+{OPERATING_POINT % {'label': 'output'}}
 {TONES.format(i0=i0) % {"raw": "output_tones.raw", "vectors": "i(viout)"}}
 .endc"""
     return body, ["op_error_pct_output", "op_drift_pct_output"]
 
 
-def noise_deck(bias):
+def noise_deck(bias, rest):
     """Splitter and the bandpass biquad at Q-max."""
     i0 = bias["line_i0_1"]
     body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
@@ -273,13 +287,27 @@ bsense sense 0 v = 1e6*(i(vou) - i(vol))
 .control
 set num_threads=1
 {FALLBACK}
-{REST_VOLTAGE}
-{OPERATING_POINT % {'label': 'noise'}}
+set restv = {rest:.6f}
+alter vrest dc = $restv
 noise v(sense) iin dec 50 5 40k
 setplot previous
 write noise.raw inoise_spectrum
-.endc"""
-    return body, ["op_error_pct_noise", "op_drift_pct_noise"]
+{OPERATING_POINT % {'label': 'noise'}}
+"""
+    for label, ratio in (("bandpass_qmax", 1 / 8), ("bandpass_qmin", 1.0)):
+        body += f"""
+* small signal at IQ = {ratio:g} I0
+alterparam iq={i0 * ratio:.6e}
+reset
+{FALLBACK}
+alter vrest dc = $restv
+ac dec 100 20 50k
+write {label}.raw i(vou) i(vol)
+{OPERATING_POINT % {'label': label}}
+"""
+    body += ".endc"
+    return body, ["op_error_pct_noise", "op_drift_pct_noise", "op_error_pct_bandpass_qmax",
+                  "op_drift_pct_bandpass_qmax", "op_error_pct_bandpass_qmin", "op_drift_pct_bandpass_qmin"]
 
 
 def agc_deck(bias):
@@ -389,13 +417,14 @@ def refuse_fallback(figures, label):
 
 
 def biquad_parameters(figures):
-    """Pole frequency, Q and low-frequency gain of one biquad at both ends of the IQ range."""
+    """Pole frequency, Q and low-frequency gain of the second biquad, fed by the first, at both ends of the IQ range."""
     poles = {}
     for label in ("qmax", "qmin"):
         refuse_fallback(figures, label)
-        data = load(f"biquad_{label}.raw", ["frequency", "i(vou)", "i(vol)"])
+        data = load(f"biquad_{label}.raw", ["frequency", "i(vmu)", "i(vml)", "i(vou)", "i(vol)"])
         frequency = np.real(data["frequency"])
-        response = data["i(vou)"] - data["i(vol)"]
+        first = data["i(vmu)"] - data["i(vml)"]
+        response = (data["i(vou)"] - data["i(vol)"]) / first
         phase = np.unwrap(np.angle(response / response[0]))
         crossing = np.nonzero(phase <= -np.pi / 2)[0]
         if crossing.size == 0 or crossing[0] == 0:
@@ -404,9 +433,23 @@ def biquad_parameters(figures):
         f0 = float(np.interp(-np.pi / 2, phase[index - 1:index + 1][::-1], frequency[index - 1:index + 1][::-1]))
         gain = abs(response[0])
         q = float(np.interp(f0, frequency, np.abs(response)) / gain)
-        at_tone = float(np.interp(TONE_HZ, frequency, np.abs(response)))
+        at_tone = float(np.interp(TONE_HZ, frequency, np.abs(first)))
         poles[label] = {"f0": f0, "q": q, "gain": float(gain), "at_tone": at_tone}
+        print(f"model: second biquad at {label}: f0 {f0:.4g} Hz, Q {q:.4g}, gain {gain:.4g}", flush=True)
     return poles
+
+
+def bandpass_parameters(figures, poles):
+    """Gain and zero ratio of the bandpass biquad on the lowpass biquad's poles."""
+    fitted = {}
+    for label in ("bandpass_qmax", "bandpass_qmin"):
+        refuse_fallback(figures, label)
+        data = load(f"{label}.raw", ["frequency", "i(vou)", "i(vol)"])
+        pole = poles[label.split("_")[1]]
+        fitted[label] = fit_numerator(np.real(data["frequency"]), data["i(vou)"] - data["i(vol)"],
+                                      pole["f0"], pole["q"])
+        print(f"model: {label}: gain {fitted[label][0]:.4g}, zero ratio {fitted[label][1]:.4g}", flush=True)
+    return fitted
 
 
 def output_parameters(figures):
@@ -497,17 +540,18 @@ def main():
         body, needed = biquad_deck(bias)
         figures = run_deck("biquad", "Model: splitter and lowpass biquad", body, needed)
         poles = biquad_parameters(figures)
-        second, third, fundamental, total = thd_parameters("tones.raw", ["i(vou)", "i(vol)"],
+        second, third, fundamental, total = thd_parameters("tones.raw", ["i(vmu)", "i(vml)"],
                                                            poles["qmin"]["at_tone"])
 
-        body, needed = output_deck(bias)
+        body, needed = output_deck(bias, figures["rest_v"])
         figures.update(run_deck("output", "Model: biquad and output stage", body, needed))
         output_gain, copy_ratio, output_at_tone = output_parameters(figures)
         last = thd_parameters("output_tones.raw", ["i(viout)"], output_at_tone)
 
-        body, needed = noise_deck(bias)
+        body, needed = noise_deck(bias, figures["rest_v"])
         figures.update(run_deck("noise", "Model: splitter and bandpass biquad noise", body, needed))
         noise_frequency, noise_density = noise_parameters(figures)
+        fitted = bandpass_parameters(figures, poles)
 
         body, needed = agc_deck(bias)
         run_deck("agc", "Model: envelope detector and Q law", body, needed)
@@ -520,7 +564,8 @@ def main():
         r_max=1 / 8, r_min=1.0,
         f0_max=poles["qmax"]["f0"], f0_min=poles["qmin"]["f0"],
         q_max=poles["qmax"]["q"], q_min=poles["qmin"]["q"],
-        zero_ratio=bias["line_iz"] / bias["line_i0_1"],
+        zero_max=fitted["bandpass_qmax"][1], zero_min=fitted["bandpass_qmin"][1],
+        bandpass_gain_max=fitted["bandpass_qmax"][0], bandpass_gain_min=fitted["bandpass_qmin"][0],
         gain_max=poles["qmax"]["gain"], gain_min=poles["qmin"]["gain"],
         output_gain=output_gain, copy_ratio=copy_ratio,
         rectifier_input=drive, envelope_output=envelope,
@@ -549,7 +594,9 @@ def main():
 
     parameters = {
         "f0_qmax_hz": channel.f0_max, "f0_qmin_hz": channel.f0_min,
-        "q_max": channel.q_max, "q_min": channel.q_min, "zero_ratio": channel.zero_ratio,
+        "q_max": channel.q_max, "q_min": channel.q_min,
+        "zero_qmax": channel.zero_max, "zero_qmin": channel.zero_min, "line_zero_ratio": bias["line_iz"] / bias["line_i0_1"],
+        "bandpass_gain_qmax": channel.bandpass_gain_max, "bandpass_gain_qmin": channel.bandpass_gain_min,
         "gain_qmax": channel.gain_max, "gain_qmin": channel.gain_min, "output_gain": channel.output_gain,
         "copy_ratio": channel.copy_ratio, "envelope_tau_ms": tau * 1e3, "envelope_gain": envelope_gain,
         "law_idle": channel.idle_ratio(), "law_top": float(law_iq.max()),

@@ -26,6 +26,25 @@ def ozgf(frequency, f0, q, zero_ratio):
     return bandpass(frequency, f0, q, zero_ratio) * lowpass(frequency, f0, q) ** 3
 
 
+def fit_numerator(frequency, response, f0, q, span=3.0):
+    """Gain and zero ratio of a bandpass biquad G (s/w0 + z) / D(s) whose poles are known.
+
+    The numerator H D is a straight line in s/w0, fitted by least squares from f0/span to
+    f0 span.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    band = (frequency >= f0 / span) & (frequency <= f0 * span)
+    if np.count_nonzero(band) < 4:
+        raise MeasurementError("too few points about f0 to fit the bandpass numerator")
+    s = 1j * frequency[band] / f0
+    numerator = response[band] * (s * s + s / q + 1.0)
+    (slope, offset), *_ = np.linalg.lstsq(np.column_stack([s, np.ones_like(s)]), numerator, rcond=None)
+    if abs(slope) == 0:
+        raise MeasurementError("the bandpass numerator has no slope")
+    return float(abs(slope)), float(np.real(offset / slope))
+
+
 # Harmonic distortion
 
 def power_law(levels, values):
@@ -70,7 +89,10 @@ class Channel:
     f0_min: float
     q_max: float
     q_min: float
-    zero_ratio: float
+    zero_max: float
+    zero_min: float
+    bandpass_gain_max: float
+    bandpass_gain_min: float
     gain_max: float
     gain_min: float
     output_gain: float
@@ -121,10 +143,14 @@ class Channel:
         f0 = self.f0_max + weight * (self.f0_min - self.f0_max)
         return f0, 1 / damping
 
-    def stage_gain(self, ratio):
-        """Low-frequency current gain of one biquad at r = IQ/I0."""
+    def between(self, ratio, at_max, at_min):
+        """A parameter on the straight line in r between its two simulated points."""
         weight = (ratio - self.r_max) / (self.r_min - self.r_max)
-        return self.gain_max + weight * (self.gain_min - self.gain_max)
+        return at_max + weight * (at_min - at_max)
+
+    def stage_gain(self, ratio):
+        """Low-frequency current gain of one lowpass biquad at r = IQ/I0."""
+        return self.between(ratio, self.gain_max, self.gain_min)
 
     def large_signal(self, level, last=False):
         """Fundamental of one biquad over its small-signal value, 1 / (1 + a level^p)."""
@@ -149,13 +175,18 @@ class Channel:
     def response(self, frequency, ratio):
         """Transfer from the input pin to IOUT at r = IQ/I0."""
         f0, q = self.pole(ratio)
-        return self.output_gain * self.stage_gain(ratio) ** 4 * ozgf(frequency, f0, q, self.zero_ratio)
+        result = self.output_gain
+        for stage in self.stages(ratio):
+            result = result * stage(frequency)
+        return result
 
     def stages(self, ratio):
         """The four biquads' transfers at r = IQ/I0, with their gains."""
         f0, q = self.pole(ratio)
         gain = self.stage_gain(ratio)
-        return [lambda f: gain * bandpass(f, f0, q, self.zero_ratio)] + [lambda f: gain * lowpass(f, f0, q)] * 3
+        zero = self.between(ratio, self.zero_max, self.zero_min)
+        bandpass_gain = self.between(ratio, self.bandpass_gain_max, self.bandpass_gain_min)
+        return [lambda f: bandpass_gain * bandpass(f, f0, q, zero)] + [lambda f: gain * lowpass(f, f0, q)] * 3
 
     def tone_output(self, amplitude, frequency, ratio):
         """Output peak for an input tone, each biquad compressing at its own input level."""

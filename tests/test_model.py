@@ -22,7 +22,8 @@ def bench():
 def made_up_channel(**changes):
     drive = np.linspace(-1e-6, 1e-6, 2001)
     settings = dict(
-        r_max=0.125, r_min=1.0, f0_max=F0, f0_min=F0, q_max=8.0, q_min=1.0, zero_ratio=0.1,
+        r_max=0.125, r_min=1.0, f0_max=F0, f0_min=F0, q_max=8.0, q_min=1.0, zero_max=0.1, zero_min=0.1,
+        bandpass_gain_max=1.0, bandpass_gain_min=1.0,
         gain_max=1.0, gain_min=1.0, output_gain=1.0, copy_ratio=1.0,
         rectifier_input=drive, envelope_output=np.abs(drive),
         law_envelope=np.array([0.0, 1e-6]), law_ratio=np.array([0.125, 1.0]), envelope_tau=0.1,
@@ -69,9 +70,9 @@ def test_pole_law_between_the_two_points():
 
 def test_peak_and_bandwidth_at_q_max():
     print("checking the channel's peak gain and -3 dB width")
-    channel = made_up_channel(gain_max=2.0, output_gain=0.5)
+    channel = made_up_channel(gain_max=2.0, bandpass_gain_max=3.0, output_gain=0.5)
     peak, where, width = channel.peak(0.125)
-    assert peak == pytest.approx(0.5 * 2.0 ** 4 * 8.0 ** 4 * np.sqrt(1.01), rel=0.02)
+    assert peak == pytest.approx(0.5 * 3.0 * 2.0 ** 3 * 8.0 ** 4 * np.sqrt(1.01), rel=0.02)
     assert where == pytest.approx(F0, rel=0.02)
     # four equal pole pairs of Q = 8 narrow the width to about sqrt(2^(1/4) - 1) f0/Q
     assert width == pytest.approx(np.sqrt(2 ** 0.25 - 1) * F0 / 8.0, rel=0.1)
@@ -156,7 +157,7 @@ def test_thd_single_stage_at_low_frequency():
     print("checking the THD of four stages that pass every harmonic")
     # far below w0 every stage passes fundamental and harmonics alike, so four equal
     # contributions of 1% add to 4%
-    channel = made_up_channel(zero_ratio=1.0, third_harmonic=np.array([1e-2, 1e-2, 1e-2]),
+    channel = made_up_channel(zero_max=1.0, zero_min=1.0, third_harmonic=np.array([1e-2, 1e-2, 1e-2]),
                               second_harmonic=np.array([1e-9, 1e-9, 1e-9]))
     assert channel.thd(1e-6, 1e-3) == pytest.approx(4.0, rel=1e-3)
 
@@ -284,6 +285,22 @@ def test_tone_output_small_signal():
 def test_last_stage_harmonics_count_once():
     print("checking that the last biquad's own harmonics enter once, unfiltered")
     quiet = np.array([1e-9, 1e-9, 1e-9])
-    channel = made_up_channel(zero_ratio=1.0, second_harmonic=quiet, third_harmonic=quiet,
+    channel = made_up_channel(zero_max=1.0, zero_min=1.0, second_harmonic=quiet, third_harmonic=quiet,
                               last_second_harmonic=quiet, last_third_harmonic=np.array([2e-2, 2e-2, 2e-2]))
     assert channel.thd(1e-6, 1e-3) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_bandpass_numerator_fit():
+    print("checking the fit of a bandpass biquad's gain and zero")
+    frequency = np.geomspace(20, 50e3, 400)
+    response = -0.8 * model.bandpass(frequency, 1100.0, 1.2, 0.35)
+    gain, zero = model.fit_numerator(frequency, response, 1100.0, 1.2)
+    assert gain == pytest.approx(0.8, rel=1e-9)
+    assert zero == pytest.approx(0.35, rel=1e-9)
+
+
+def test_bandpass_fit_refuses_a_short_sweep():
+    print("checking that a sweep that misses f0 is refused")
+    frequency = np.geomspace(20, 100, 50)
+    with pytest.raises(MeasurementError):
+        model.fit_numerator(frequency, model.bandpass(frequency, 1100.0, 1.2, 0.35), 1100.0, 1.2)

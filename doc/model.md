@@ -6,11 +6,11 @@ The model in `ozgf/model.py` describes the channel's gain, compression, distorti
 
 ### Filter
 
-Every biquad shares one pole pair. With s normalised to w0, a lowpass biquad is 1/(s² + s/Q + 1), and the bandpass biquad, whose output adds IZ/I0 of its second state, is (s + wZ/w0)/(s² + s/Q + 1). The channel is the bandpass biquad followed by three lowpass biquads, each scaled by its low-frequency current gain G, and the output stage's gain G_out:
+Every biquad shares one pole pair. With s normalised to w0, a lowpass biquad is G/(s² + s/Q + 1), and the bandpass biquad, whose output adds IZ/I0 of its second state, is G_BP (s + wZ/w0)/(s² + s/Q + 1). The channel is the bandpass biquad followed by three lowpass biquads and the output stage's gain G_out:
 
-H(f, r) = G_out G(r)⁴ H_BP(f) H_LP(f)³, with r = IQ/I0.
+H(f, r) = G_out H_BP(f, r) H_LP(f, r)³, with r = IQ/I0.
 
-The design law is Q = I0/IQ. The simulated biquad departs from it through the lag of the gate capacitance on its nanoamp nodes, so the model holds 1/Q, w0 and G as straight lines in r between the two simulated points, r = 1/8 (Q-max) and r = 1 (Q-min). The response family of the datasheet is drawn at the r that gives Q = 1 to 8 on that line, so Q = 8 lies slightly beyond the simulated Q-max.
+The design law is Q = I0/IQ. The simulated biquad departs from it through the lag of the gate capacitance on its nanoamp nodes, so the model holds 1/Q, w0, G, G_BP and wZ/w0 as straight lines in r between the two simulated points, r = 1/8 (Q-max) and r = 1 (Q-min). The lowpass biquad is measured as the second of two, fed by the first through the interstage cascode, so that its input and output see the levels of the signal path. The bandpass biquad's G_BP and wZ/w0 are fitted to its own .ac on the lowpass biquad's poles, because its numerator times the known denominator is a straight line in s. The response family of the datasheet is drawn at the r that gives Q = 1 to 8 on that line, so Q = 8 lies slightly beyond the simulated Q-max.
 
 ### Q control and envelope
 
@@ -30,7 +30,7 @@ The second and third harmonic ratios of one biquad at Q-min are fitted as power 
 
 The input-referred noise density S_in(f) of the splitter and the bandpass biquad at Q-max comes from .noise. The model shapes it by the whole filter, so the output noise is the integral of S_in(f)² |H(f, r)|² from 100 Hz to 10 kHz, and the noise floor is its root over the peak gain, with r at the law's value for zero envelope. The noise of the three lowpass biquads and of the output stage is left out, because the bandpass biquad's gain of about Q ahead of them divides it.
 
-The dynamic range is 20 log10((A_5% / √2) / noise floor), where A_5% is the input peak at which the THD at Q-min reaches 5%.
+The dynamic range is 20 log10((A_5% / √2) / noise floor), where A_5% is the input peak at which the THD at Q-min reaches 5%. The harmonic laws are trusted up to 3 uA, half again the largest simulated tone. Where the THD stays below 5% up to there, A_5% is taken as 3 uA, model.thd_input_capped is 1, and the dynamic range is a lower bound.
 
 The idle Q is found with the output noise from 10 Hz to 20 kHz rectified by the envelope detector, solving r = law(envelope(σ_out(r))).
 
@@ -41,14 +41,17 @@ Each parameter is taken by `benches/model.py` from its own decks, which include 
 | Parameter | Deck | Analysis |
 |---|---|---|
 | I0, IZ, I_B and the Q control's bias lines | bias core into pMOS consumer diodes | transient of 3 ms after EN |
-| w0, Q and G at r = 1/8 and r = 1 | splitter and one lowpass biquad into a fixed sink | .ac, w0 where the phase crosses −90°, Q as the gain there over the gain at 20 Hz |
-| Harmonics and compression of one biquad | the same deck | transient with tones of 0.5, 1 and 2 uA peak at 1097 Hz, eight periods each |
+| w0, Q and G at r = 1/8 and r = 1 | splitter and two lowpass biquads joined by the interstage cascode, the second into a fixed sink | .ac of the second biquad's pair over the first's, w0 where the phase crosses −90°, Q as the gain there over the gain at 20 Hz |
+| Harmonics and compression of one biquad | the same deck, read at the first biquad's pair | transient with tones of 0.5, 1 and 2 uA peak at 1097 Hz, eight periods each, one after the other |
+| G_BP and wZ/w0 at r = 1/8 and r = 1 | splitter and the bandpass biquad into a fixed sink | .ac |
 | G_out, k_env, and the last biquad's harmonics | splitter, one lowpass biquad, the interstage cascode and the output stage | .ac and the same tones at Q-min, read at IOUT |
-| S_in(f) | splitter and the bandpass biquad at Q-max | .noise from 5 Hz to 40 kHz |
+| S_in(f) | the same deck at Q-max | .noise from 5 Hz to 40 kHz |
 | Envelope curve, Q law, time constant | rectifier, envelope lowpass and Q control | DC sweeps and .ac |
 | Transistor peak gain at Q-min and Q-max | the whole channel, envelope held by 2 uA into ENV_L1 or at rest | .ac from its operating point |
 
-Every filter deck prints the ratio of the first upper state's charge current to its loss current, and the bench refuses a point that is more than 2% off, because ngspice returns a transient fallback point without a warning. The whole channel's .ac is compared only when its operating point passes the same test. Otherwise model.gain_error_db is not printed, and the rows that read it are not measured.
+Every filter deck prints the ratio of the first upper state's charge current to its loss current, because ngspice returns a transient fallback point without a warning. A point more than 2% off is kept only when a 1 ms transient started from it moves that charge current by less than 0.01%, which a true solution does and a fallback point does not. At ff_hot the biquad's Q-min point is 3.4% off the balance by the leakage at 70 °C, and Newton iteration and a 150 ms transient give the same point, so it is a solution. The bench stops with an error on any other point.
+
+The whole channel's .ac is compared only when its op_error_pct is below 2%. Otherwise model.gain_error_db is not printed, and the rows that read it are not measured. The whole channel's input is returned to the rest voltage of the input pin that the block deck finds, in place of the transistor benches' 10 ms servo, which is still moving at the end of a short fallback transient.
 
 ## Figures
 
@@ -59,9 +62,11 @@ Every filter deck prints the ratio of the first upper state's charge current to 
 | model.qmax_gain_error_db, model.qmax_bandwidth_error_pct | The same comparison at Q-max, peak gain and −3 dB width |
 | model.idle_q, model.idle_q_error_pct | Q at rest with the channel's own noise, and its difference from the model's Q at zero envelope |
 | model.cf_hz | Peak frequency of the model at Q-max |
+| model.thd_input_ua, model.thd_input_capped | Input peak at 5% THD at Q-min, and whether it is the 3 uA bound |
+| model.noise_floor_pa | Input-referred noise at Q-max, 100 Hz to 10 kHz |
 
 The bench writes model.json in its run folder with the response family, the compression and THD curves, the noise density, these figures and every parameter, from which `tools/model_sweep.py` rebuilds the model.
 
 ## Limits
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise floor is therefore an estimate from .noise of two blocks, and the idle Q assumes Gaussian noise. The bias lines of the block decks are ideal sources at the bias core's currents, so the mirrors' own noise and mismatch are not in the noise density. The harmonic laws are fitted between 0.5 and 2 uA and extrapolated outside that range.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise floor is therefore an estimate from .noise of two blocks, and the idle Q assumes Gaussian noise. The bias lines of the block decks are ideal sources at the bias core's currents, so the mirrors' own noise and mismatch are not in the noise density. The harmonic laws are fitted between 0.5 and 2 uA and extrapolated below that range.
