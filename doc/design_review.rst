@@ -278,3 +278,28 @@ Each case below failed in the first cut or in the revised plan as first written.
      - A single-threshold bridge at VDDD/2, no buffer on the clock, and the release time
        printed.
      - ``channel`` (``channel_release``), ``seq_cosim``
+   * - M1
+     - A lowpass biquad at Q-min driving the interstage cascode and the next biquad's input
+       carries 7.1% THD at a 1 uA tone at tt, and 5.7% at IOUT behind the output stage,
+       against 1.4% into the fixed 0.9 V sink of the filter bench.
+     - medium
+     - None yet. The model takes each biquad's harmonics with its real load, so its THD and
+       dynamic range include them (doc/notes/output-stage-distortion.md).
+     - ``model`` (the biquad and output tone runs it prints) at every corner
+   * - M2
+     - The model's peak gain at Q-min was 2 dB below the whole channel's .ac at tt, because
+       the bandpass biquad's zero ratio from the line currents (IZ/I0 = 0.096) is not the
+       circuit's (0.43 at Q-min) and a biquad behind the splitter has a lower gain than one
+       behind another biquad.
+     - medium
+     - The model fits the bandpass biquad's gain and zero to its own .ac and measures the
+       lowpass biquad behind another one.
+     - ``model`` (``model_agreement``)
+   * - M3
+     - The whole channel's .ac for the model's comparison ran on a fallback point: 16.2% off
+       at Q-min and 90.2% at Q-max at tt with the 10 ms input servo.
+     - high
+     - The model's channel run returns the input to the pin's rest voltage from its block
+       deck, which gives a solution at Q-min at tt (0.77%). Open: Q-min at ss_cold and ff_hot
+       and Q-max at every corner (doc/notes/model-channel-runs.md).
+     - ``model`` (``channel_op_error_pct_qmin``, ``channel_op_error_pct_qmax``)
