@@ -2,6 +2,7 @@
 """Compression and THD sweeps of the model"""
 import argparse
 import json
+import re
 import subprocess
 import sys
 from datetime import datetime, timezone
@@ -21,6 +22,44 @@ def commit_name():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "."]).returncode != 0
     return head + (" with local changes" if dirty else "")
+
+
+SUMMARY = [("dr_db", "Dynamic range (dB)"), ("thd_input_ua", "5% THD input at Q-min (uA peak)"),
+           ("thd_input_capped", "5% THD input bounded at 3 uA"),
+           ("noise_floor_pa", "Noise floor at Q-max (pA rms)"), ("gain_error_db", "Gain error at Q-min (dB)"),
+           ("qmin_transistor_peak_db", "Whole channel's peak gain at Q-min (dB)"),
+           ("qmin_model_peak_db", "Model's peak gain at Q-min (dB)"),
+           ("qmax_gain_error_db", "Gain error at Q-max (dB)"), ("qmax_bandwidth_error_pct", "Bandwidth error at Q-max (%)"),
+           ("channel_op_error_pct_qmin", "Whole channel's op_error_pct at Q-min"),
+           ("channel_op_error_pct_qmax", "Whole channel's op_error_pct at Q-max"),
+           ("cf_hz", "Model's centre frequency at Q-max (Hz)"), ("qmax_peak_db", "Model's peak gain at Q-max (dB)"),
+           ("qmax_bandwidth_hz", "Model's -3 dB width at Q-max (Hz)"), ("idle_q", "Idle Q with the channel's own noise"),
+           ("q_zero_envelope", "Q at zero envelope"), ("f0_qmax_hz", "Biquad f0 at IQ = I0/8 (Hz)"),
+           ("q_max", "Biquad Q at IQ = I0/8"), ("f0_qmin_hz", "Biquad f0 at IQ = I0 (Hz)"), ("q_min", "Biquad Q at IQ = I0"),
+           ("zero_qmin", "Bandpass zero ratio at Q-min"), ("envelope_tau_ms", "Envelope time constant (ms)"),
+           ("bench_seconds", "Time of the bench's Python and its decks (s)")]
+
+
+def printed_figures(folder, corner):
+    """Figures that the model bench printed at one corner, from its command log."""
+    log = folder / "spec" / "model" / corner / "command.log"
+    if not log.is_file():
+        return {}
+    text = log.read_text()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    finished = re.search(r"wrote model.json after (\d+) s", text)
+    if finished:
+        figures["bench_seconds"] = finished.group(1)
+    return figures
+
+
+def summary(folder):
+    """Table of the bench's main figures at every corner, with 'none' where it printed none."""
+    figures = {corner: printed_figures(folder, corner) for corner in CORNERS}
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for key, label in SUMMARY:
+        lines.append(f"| {label} | " + " | ".join(figures[corner].get(key, "none") for corner in CORNERS) + " |")
+    return lines + [""]
 
 
 def corner_section(folder, corner):
@@ -78,6 +117,8 @@ def main():
              f"{datetime.now(timezone.utc):%Y-%m-%d}. It runs the model bench at each corner "
              f"into {args.folder} and evaluates the model that each run built, "
              "with the parameters of that run's block simulations.", ""]
+    lines += ["## Figures", "", "The bench printed these figures at each corner (none where it printed none).", ""]
+    lines += summary(args.folder)
     complete = True
     for corner in CORNERS:
         try:
