@@ -17,7 +17,7 @@ from ozgf.rawfile import MeasurementError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TONE_HZ = 1097.0
 THD_LIMIT_PCT = 5.0
-THD_LEVELS = (0.5e-6, 1e-6, 2e-6)
+THD_LEVELS = (0.1e-6, 0.5e-6, 2e-6)
 # The harmonic laws are trusted to half again the largest simulated tone, the top of the compression sweep.
 THD_SEARCH_TOP = 1.5 * THD_LEVELS[-1]
 NOISE_BAND = (100.0, 10e3)

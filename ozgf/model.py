@@ -59,6 +59,28 @@ def power_law(levels, values):
     return float(np.exp(offset)), float(slope)
 
 
+def harmonic_ratio(levels, ratios, level, small_signal_slope):
+    """Harmonic ratio at a level, straight between the simulated points on log axes.
+
+    Above the largest level the last segment goes on. Below the smallest the ratio falls as
+    level^(k - 1) for the k-th harmonic, as a weak nonlinearity does at small signals.
+    """
+    levels = np.asarray(levels, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if levels.size < 2 or levels.size != ratios.size or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("harmonic points need two or more rising levels")
+    if np.any(ratios <= 0) or not np.all(np.isfinite(ratios)):
+        raise MeasurementError("harmonic points need positive finite ratios")
+    x, y = np.log(levels), np.log(ratios)
+    where = np.log(level)
+    if where < x[0]:
+        return float(np.exp(y[0] + small_signal_slope * (where - x[0])))
+    if where > x[-1]:
+        slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+        return float(np.exp(y[-1] + slope * (where - x[-1])))
+    return float(np.exp(np.interp(where, x, y)))
+
+
 def rectified_mean(curve_input, curve_output, amplitude, phases=512):
     """Mean of a static curve driven by a sine of the given peak amplitude."""
     phase = (np.arange(phases) + 0.5) * 2 * np.pi / phases
@@ -280,13 +302,12 @@ class Channel:
 
     # Distortion
 
-    def harmonic_laws(self, last=False):
-        """Power laws of the second and third harmonic ratios of one biquad, or of the last one."""
-        if last:
-            return (power_law(self.thd_input, self.last_second_harmonic),
-                    power_law(self.thd_input, self.last_third_harmonic))
-        return (power_law(self.thd_input, self.second_harmonic),
-                power_law(self.thd_input, self.third_harmonic))
+    def harmonics(self, level, last=False):
+        """Second and third harmonic ratios of one biquad at an input level, or of the last one."""
+        points = ((self.last_second_harmonic, self.last_third_harmonic) if last
+                  else (self.second_harmonic, self.third_harmonic))
+        return [harmonic_ratio(self.thd_input, ratios, level, order + 1)
+                for order, ratios in enumerate(points)]
 
     def thd(self, amplitude, frequency):
         """THD in percent at IOUT at Q-min for a tone of the given input peak.
@@ -299,12 +320,12 @@ class Channel:
         level = amplitude
         totals = np.zeros(2)
         for index in range(4):
-            for order, (scale, slope) in enumerate(self.harmonic_laws(last=index == 3)):
+            for order, ratio in enumerate(self.harmonics(level, last=index == 3)):
                 harmonic = (order + 2) * frequency
                 carried = 1.0
                 for later in stages[index + 1:]:
                     carried *= abs(later(harmonic)) / abs(later(frequency))
-                totals[order] += scale * level ** slope * carried
+                totals[order] += ratio * carried
             level = level * abs(stages[index](frequency)) * self.large_signal(level, last=index == 3)
         return float(100 * np.sqrt(np.sum(totals ** 2)))
 

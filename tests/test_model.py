@@ -304,3 +304,22 @@ def test_bandpass_fit_refuses_a_short_sweep():
     frequency = np.geomspace(20, 100, 50)
     with pytest.raises(MeasurementError):
         model.fit_numerator(frequency, model.bandpass(frequency, 1100.0, 1.2, 0.35), 1100.0, 1.2)
+
+
+def test_harmonic_ratio_between_and_beyond_the_points():
+    print("checking the harmonic ratio between, above and below the simulated levels")
+    levels = [0.1e-6, 0.5e-6, 2e-6]
+    ratios = [0.01, 0.03, 0.06]
+    assert model.harmonic_ratio(levels, ratios, 0.5e-6, 1) == pytest.approx(0.03)
+    assert model.harmonic_ratio(levels, ratios, 1e-6, 1) == pytest.approx(0.03 * 2 ** 0.5, rel=1e-9)
+    assert model.harmonic_ratio(levels, ratios, 4e-6, 1) == pytest.approx(0.06 * 2 ** 0.5, rel=1e-9)
+    assert model.harmonic_ratio(levels, ratios, 0.05e-6, 1) == pytest.approx(0.005, rel=1e-9)
+    assert model.harmonic_ratio(levels, ratios, 0.05e-6, 2) == pytest.approx(0.0025, rel=1e-9)
+
+
+def test_harmonic_ratio_refuses_garbled_points():
+    print("checking that garbled harmonic points are refused")
+    with pytest.raises(MeasurementError):
+        model.harmonic_ratio([1e-6, 0.5e-6], [0.01, 0.02], 1e-6, 1)
+    with pytest.raises(MeasurementError):
+        model.harmonic_ratio([0.5e-6, 1e-6], [0.01, np.nan], 1e-6, 1)

@@ -24,7 +24,7 @@ For an input tone of peak A at frequency f, the loop settles where r = law(envel
 
 ### Distortion
 
-The second and third harmonic ratios of one biquad at Q-min are fitted as power laws of its input peak, a_k L^p_k. Each biquad adds its harmonics at its own input level, the last biquad those measured at IOUT behind the output stage, and the later biquads filter each harmonic by their response at kf against f. Contributions of one order add in amplitude, the worst phase, and the THD is the root-sum-square of the second and third orders. The simulated biquad includes the splitter, so the splitter's own distortion enters each stage.
+The second and third harmonic ratios of one biquad at Q-min are taken at its input peak L by straight lines between the simulated levels on log axes. Above the largest level the last segment goes on, and below the smallest the k-th harmonic ratio falls as L^(k−1), as a weak nonlinearity does at small signals. Each biquad adds its harmonics at its own input level, the last biquad those measured at IOUT behind the output stage, and the later biquads filter each harmonic by their response at kf against f. Contributions of one order add in amplitude, the worst phase, and the THD is the root-sum-square of the second and third orders. The simulated biquad includes the splitter, so the splitter's own distortion enters each stage.
 
 ### Noise and dynamic range
 
@@ -42,7 +42,7 @@ Each parameter is taken by `benches/model.py` from its own decks, which include 
 |---|---|---|
 | I0, IZ, I_B and the Q control's bias lines | bias core into pMOS consumer diodes | transient of 3 ms after EN |
 | w0, Q and G at r = 1/8 and r = 1 | splitter and two lowpass biquads joined by the interstage cascode, the second into a fixed sink | .ac of the second biquad's pair over the first's, w0 where the phase crosses −90°, Q as the gain there over the gain at 20 Hz |
-| Harmonics and compression of one biquad | the same deck, read at the first biquad's pair | transient with tones of 0.5, 1 and 2 uA peak at 1097 Hz, eight periods each, one after the other |
+| Harmonics and compression of one biquad | the same deck, read at the first biquad's pair | transient with tones of 0.1, 0.5 and 2 uA peak at 1097 Hz, eight periods each, one after the other |
 | G_BP and wZ/w0 at r = 1/8 and r = 1 | splitter and the bandpass biquad into a fixed sink | .ac |
 | G_out, k_env, and the last biquad's harmonics | splitter, one lowpass biquad, the interstage cascode and the output stage | .ac and the same tones at Q-min, read at IOUT |
 | S_in(f) | the same deck at Q-max | .noise from 5 Hz to 40 kHz |
@@ -69,4 +69,4 @@ The bench writes model.json in its run folder with the response family, the comp
 
 ## Limits
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise floor is therefore an estimate from .noise of two blocks, and the idle Q assumes Gaussian noise. The bias lines of the block decks are ideal sources at the bias core's currents, so the mirrors' own noise and mismatch are not in the noise density. The harmonic laws are fitted between 0.5 and 2 uA and extrapolated below that range.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise floor is therefore an estimate from .noise of two blocks, and the idle Q assumes Gaussian noise. The bias lines of the block decks are ideal sources at the bias core's currents, so the mirrors' own noise and mismatch are not in the noise density. The harmonic ratios are simulated at 0.1, 0.5 and 2 uA and extended beyond them as described above.
