@@ -175,11 +175,20 @@ class Channel:
         return self.between(ratio, self.gain_max, self.gain_min)
 
     def large_signal(self, level, last=False):
-        """Fundamental of one biquad over its small-signal value, 1 / (1 + a level^p)."""
-        ratio = self.last_fundamental_ratio if last else self.fundamental_ratio
-        loss = np.maximum(1 / ratio - 1, 1e-12)
-        scale, slope = power_law(self.thd_input, loss)
-        return 1 / (1 + scale * level ** slope)
+        """Fundamental of one biquad over its small-signal value at an input level.
+
+        The ratio runs straight between the simulated levels on log axes, stays at the smallest
+        level's value below them (at most 1), and follows the last segment above them.
+        """
+        ratios = np.minimum(self.last_fundamental_ratio if last else self.fundamental_ratio, 1.0)
+        if np.any(ratios <= 0) or not np.all(np.isfinite(ratios)):
+            raise MeasurementError("fundamental ratios must be positive and finite")
+        x, y = np.log(self.thd_input), np.log(ratios)
+        where = np.log(level)
+        if where > x[-1]:
+            slope = min((y[-1] - y[-2]) / (x[-1] - x[-2]), 0.0)
+            return float(np.exp(y[-1] + slope * (where - x[-1])))
+        return float(np.exp(np.interp(where, x, y)))
 
     def ratio_for_q(self, q):
         """IQ/I0 that gives the Q asked, on the same straight line in 1/Q."""

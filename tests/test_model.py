@@ -268,11 +268,14 @@ def test_stage_gain_between_the_two_points():
 
 
 def test_large_signal_law():
-    print("checking the fundamental's compression law of one biquad")
-    levels = np.array([0.5e-6, 1e-6, 2e-6])
-    channel = made_up_channel(fundamental_ratio=1 / (1 + 0.2 * (levels / 1e-6) ** 0.5))
-    assert channel.large_signal(4e-6) == pytest.approx(1 / (1 + 0.2 * 2.0), rel=1e-6)
-    assert channel.large_signal(1e-12) == pytest.approx(1.0, rel=1e-3)
+    print("checking the fundamental's compression of one biquad between and beyond its levels")
+    channel = made_up_channel(fundamental_ratio=np.array([1.02, 0.8, 0.4]))
+    assert channel.large_signal(1e-12) == pytest.approx(1.0)
+    assert channel.large_signal(0.5e-6) == pytest.approx(1.0)
+    assert channel.large_signal(1e-6) == pytest.approx(0.8)
+    assert channel.large_signal(2e-6) == pytest.approx(0.4)
+    assert channel.large_signal(1.4142135623730951e-6) == pytest.approx(np.sqrt(0.8 * 0.4), rel=1e-9)
+    assert channel.large_signal(4e-6) == pytest.approx(0.2, rel=1e-9)
 
 
 def test_tone_output_small_signal():
