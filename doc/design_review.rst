@@ -300,6 +300,14 @@ Each case below failed in the first cut or in the revised plan as first written.
        at Q-min and 90.2% at Q-max at tt with the 10 ms input servo.
      - high
      - The model's channel run returns the input to the pin's rest voltage from its block
-       deck, which gives a solution at Q-min at tt (0.77%). Open: Q-min at ss_cold and ff_hot
-       and Q-max at every corner (doc/notes/model-channel-runs.md).
+       deck, which gives a solution at Q-min at tt (0.77%) and ff_hot (0.73%). Open: Q-min at
+       ss_cold (22.8%) and Q-max at every corner (doc/notes/model-channel-runs.md).
      - ``model`` (``channel_op_error_pct_qmin``, ``channel_op_error_pct_qmax``)
+   * - M4
+     - At ff_hot the model's dynamic range misses 78 dB: one biquad reaches only Q = 3.7 at
+       IQ = I0/8, the input-referred noise density at 1 kHz is ten times that at tt, and a
+       biquad at Q-min carries 12.5% THD at 0.5 uA.
+     - high
+     - None yet. The biquad's Q-max at ff_hot is the open filter_q_max item
+       (doc/notes/filter-ff-hot-floor.md).
+     - ``model`` (``dynamic_range`` at ff_hot, doc/model-sweep.md)

@@ -98,7 +98,7 @@ The pins, the operating range and the wake-up behaviour are in `doc/datasheet.md
 signoff sim signoff/channel.toml tone_qmin --corner tt --samples 0
 ```
 
-Three longer runs are make targets outside CI, each recording its results in `doc/`: `make crossings` (the crossings), `make cf-temperature` (the centre frequency at tt over 0, 27 and 70 C) and `make agc-steps` (AGC steps ending near 100 nA and 1 uA).
+Four longer runs are make targets outside CI, each recording its results in `doc/`: `make crossings` (the crossings), `make cf-temperature` (the centre frequency at tt over 0, 27 and 70 C), `make agc-steps` (AGC steps ending near 100 nA and 1 uA) and `make sweep` (the model bench at every corner with the model's compression across the AGC law and its THD against input, in `doc/model-sweep.md`). The model itself is described in `doc/model.md`.
 
 ## Testbench times
 

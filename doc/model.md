@@ -65,7 +65,7 @@ The whole channel's .ac is compared only when its op_error_pct is below 2%. Othe
 | model.thd_input_ua, model.thd_input_capped | Input peak at 5% THD at Q-min, and whether it is the 3 uA bound |
 | model.noise_floor_pa | Input-referred noise at Q-max, 100 Hz to 10 kHz |
 
-The bench writes model.json in its run folder with the response family, the compression and THD curves, the noise density, these figures and every parameter, from which `tools/model_sweep.py` rebuilds the model.
+`make sweep` runs the bench at every corner and records these figures, with the model's compression across the AGC law and its THD against input, in doc/model-sweep.md, which names the commit and the run folder that made them. The bench writes model.json in its run folder with the response family, the compression and THD curves, the noise density, these figures and every parameter, from which `tools/model_sweep.py` rebuilds the model.
 
 ## Limits
 

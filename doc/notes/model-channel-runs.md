@@ -4,7 +4,7 @@ The model bench compares its peak gain at Q-min with an .ac of the whole channel
 
 ## Input return
 
-With the transistor benches' fixture, a 10 ms servo returns the Norton source to the input pin's rest voltage. From a 2 ms transient operating point the servo is still moving, and at tt the point was 16.2% off at Q-min (2 uA into ENV_L1) and 90.2% off at Q-max. The model bench therefore returns the source to a fixed voltage, the rest voltage of the input pin that its own splitter and biquad deck finds at the same corner. At tt the Q-min point then came to 0.77%, and the comparison ran. The Q-max point stayed 102% off, so no comparison at Q-max is printed.
+With the transistor benches' fixture, a 10 ms servo returns the Norton source to the input pin's rest voltage. From a 2 ms transient operating point the servo is still moving, and at tt the point was 16.2% off at Q-min (2 uA into ENV_L1) and 90.2% off at Q-max. The model bench therefore returns the source to a fixed voltage, the rest voltage of the input pin that its own splitter and biquad deck finds at the same corner. At tt the Q-min point then came to 0.77% and at ff_hot to 0.73%, and the comparison ran, but at ss_cold it stayed 22.8% off. The Q-max point stayed 102% off at tt, 343% at ss_cold and 47% at ff_hot, so no comparison at Q-max is printed.
 
 ## Attempts at Q-max
 
