@@ -179,17 +179,22 @@ write %(raw)s %(vectors)s
 """
 
 
+def splitter_head(bias, iq, extra=""):
+    """Filter cells, control levels, bias lines, Norton input and the splitter."""
+    return f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
+.option abstol=1e-15
+.param iq={iq:.6e} tone=0
+{CONTROL_LEVELS}
+{bias_sources(bias, extra)}
+{NORTON_INPUT}
+xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
+"""
+
+
 def biquad_deck(bias):
     """Splitter and two lowpass biquads joined by the interstage cascode, at both ends of the IQ range."""
     i0 = bias["line_i0_1"]
-    body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
-.option abstol=1e-15
-.param iq={i0 / 8:.6e} tone=0
-{CONTROL_LEVELS}
-{bias_sources(bias)}
-{NORTON_INPUT}
-xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
-xb vdd 0 l0 u0 oc ol gu gl p1u p1l i0 ib iqu iql clampb biquad_lp
+    body = splitter_head(bias, i0 / 8) + f"""xb vdd 0 l0 u0 oc ol gu gl p1u p1l i0 ib iqu iql clampb biquad_lp
 vp1u p1u sink 0
 vp1l p1l sink 0
 
@@ -235,14 +240,7 @@ write biquad_{label}.raw i(vmu) i(vml) i(vou) i(vol)
 def output_deck(bias, rest):
     """Splitter, one lowpass biquad, the interstage cascode and the output stage at Q-min."""
     i0 = bias["line_i0_1"]
-    body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
-.option abstol=1e-15
-.param iq={i0:.6e} tone=0
-{CONTROL_LEVELS}
-{bias_sources(bias)}
-{NORTON_INPUT}
-xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
-xb vdd 0 l0 u0 ou ol gu gl vdd vdd i0 ib iqu iql clampb biquad_lp
+    body = splitter_head(bias, i0) + f"""xb vdd 0 l0 u0 ou ol gu gl vdd vdd i0 ib iqu iql clampb biquad_lp
 
 * output stage behind the cascode, as behind the last biquad of the channel
 vou ou ouc 0
@@ -271,14 +269,8 @@ write output.raw i(vou) i(vol) i(viout) i(vienv)
 def noise_deck(bias, rest):
     """Splitter and the bandpass biquad at Q-max."""
     i0 = bias["line_i0_1"]
-    body = f"""{inline(os.path.join(ROOT, 'spice/filter.spice'))}
-.option abstol=1e-15
-.param tone=0 iq={i0 / 8:.6e}
-{CONTROL_LEVELS}
-{bias_sources(bias, f"iiz iz 0 {bias['line_iz']:.6e}" + chr(10) + "cwiz iz 0 1p")}
-{NORTON_INPUT}
-xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
-xb vdd 0 l0 u0 ou ol i0 ib iqu iql iz clampb biquad_bp
+    zero_line = f"iiz iz 0 {bias['line_iz']:.6e}" + chr(10) + "cwiz iz 0 1p"
+    body = splitter_head(bias, i0 / 8, zero_line) + f"""xb vdd 0 l0 u0 ou ol i0 ib iqu iql iz clampb biquad_bp
 vou ou sink 0
 vol ol sink 0
 vsink sink 0 0.9
@@ -372,6 +364,13 @@ xdut VDDA VDDD 0 EN CLAMP MUTE VDDA_OK IIN IOUT ENV_L1 0 0 0 ENV_OUT VDDS channe
 """
 
 
+# All terminal currents point into the state node. The idle copy MO2U has its drain on VDD and
+# tunnels into the state, so the copies' gate currents count with the IQ copy.
+STATE_BALANCE = """let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)"""
+
+
 def channel_deck(rest):
     """Whole channel, .ac at Q-min (envelope held) and at Q-max (envelope at rest)."""
     body = f"""{inline(os.path.join(ROOT, 'spice/channel.spice'))}
@@ -380,23 +379,22 @@ def channel_deck(rest):
 .control
 set num_threads=1
 """
-    for label, hold in (("qmin", "2u"), ("qmax", "0")):
+    # Q-min is damped and settles within 2 ms; Q-max needs the 25 ms of ac_qmax.
+    for label, hold, settle in (("qmin", "2u", "2m"), ("qmax", "0", "25m")):
         body += f"""
-* operating point with the envelope input at {hold}
+* sweep from the operating point with the envelope input at {hold}
 alterparam hold={hold}
 reset
-optran 0 0 0 1u 2m 0
-op
-let op_error_pct = 100*abs(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ids]/@n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ids] - 1)
+optran 0 0 0 1u {settle} 0
+ac dec 100 100 10k
+
+* judge the point by the net current into the third biquad's first upper state
+{STATE_BALANCE}
 echo channel_op_error_pct_{label} = $&op_error_pct
 let iq_na = 1e9*abs(@n.xdut.xsignal.xb3.x1.xpqdu.nsg13_lv_pmos[ids])
 echo channel_iq_half_na_{label} = $&iq_na
-
-* sweep only from a point that is a solution
 if op_error_pct < {OPERATING_POINT_LIMIT_PCT:g}
-ac dec 100 100 10k
 write channel_{label}.raw i(vsense)
-setplot previous
 end
 """
     body += ".endc"

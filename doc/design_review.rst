@@ -326,3 +326,29 @@ Each case below failed in the first cut or in the revised plan as first written.
      - None yet. The biquad's Q-max at ff_hot is the open filter_q_max item
        (doc/notes/filter-ff-hot-floor.md).
      - ``model`` (``dynamic_range`` at ff_hot, doc/model-sweep.md)
+   * - F24
+     - The operating-point judge of ac_qmax compared the drain currents of the IQ copy and the
+       loss device of one state. The idle state copy MO2U, its drain on VDD, tunnels 7.5 pA into
+       that state against a 132 pA IQ copy, so a true Newton solution read 5.6% and no fallback
+       length could pass the 2% gate.
+     - high
+     - The judge sums every terminal current into the state node (IQ copy, both copies' gates,
+       clamp switch, loss device), which closes to 0.04 pA at a Newton solution. The input
+       servo was shortened from 10 ms to 2 ms, its slowest mode.
+     - ``ac_qmax``, ``noise_qmax`` (``channel_operating_point``, ``noise_operating_point``),
+       doc/notes/channel-operating-point.md
+   * - F25
+     - With 10 pF state capacitors the channel peaked at 950 Hz at tt, and the biquad's w0 fell
+       to 811 Hz at ss_cold, below the 822.75 Hz limit.
+     - high
+     - The state capacitors are 8.6 pF, which puts the peak at 1097.8 Hz at tt and 1159 Hz at
+       ff_hot (doc/notes/centre-frequency-centring.md).
+     - ``ac_qmax`` (``centre_frequency``), ``model`` (``model_centre_frequency``)
+   * - F26
+     - Started from a settled point, the whole channel rings at rest with Q near 24 at tt and
+       with a growing amplitude at ss_cold (922 Hz, +99.5 /s), although each biquad's .ac Q is
+       6 to 7. The 25 ms transient for the operating point at ss_cold stops with 'timestep too
+       small'.
+     - high
+     - None yet. The mode is not traced (doc/notes/channel-operating-point.md).
+     - ``ring_qmax`` (``channel_q_max``), ``ac_qmax`` at ss_cold

@@ -1,6 +1,6 @@
 # Whole-channel runs of the model bench
 
-The model bench compares its peak gain at Q-min with an .ac of the whole channel, and its peak gain and −3 dB width at Q-max with a second one. Each .ac runs only from an operating point whose op_error_pct (the third biquad's first upper state, charge current against loss current) is below 2%.
+The model bench compares its peak gain at Q-min with an .ac of the whole channel, and its peak gain and −3 dB width at Q-max with a second one. Each .ac is kept only when its operating point is a solution, that is when op_error_pct, the net current into the third biquad's first upper state over its loss current, is below 2%. The judge is that of ac_qmax, with the gate currents of the state copies counted, because the idle copy tunnels about 7.5 pA into the state at tt.
 
 ## Input return
 
@@ -12,3 +12,14 @@ With the transistor benches' fixture, a 10 ms servo returns the Norton source to
 2. A fixed return at the pin's rest voltage and a 2 ms transient: 102% off at tt.
 
 The slow mode that keeps the channel's operating point from settling at Q-max is the subject of the channel operating-point note.
+3. A fixed return, a 25 ms transient in 1 us steps and the net-current judge: 0.047% off at tt, so the comparison ran (the Q-min point, from a 2 ms transient, was 0.34% off).
+
+Attempt 3 is the bench as committed. At tt it reads, from `signoff sim signoff/channel.toml model --corner tt --samples 0` with 8.6 pF state capacitors:
+
+| Figure | Value |
+|---|---|
+| gain_error_db (Q-min) | 0.39 dB (model 2.78 dB, transistors 3.17 dB) |
+| qmax_gain_error_db | 1.66 dB (model 66.49 dB, transistors 68.14 dB) |
+| qmax_bandwidth_error_pct | 7.4% |
+
+The 25 ms transient makes the bench's run at tt about ten minutes longer on a loaded machine (1074 s in all, with eight other runs beside it).
