@@ -256,14 +256,14 @@ C {lab_pin.sym} 2980 900 0 0 {name=p168 sig_type=std_logic lab=QL}
 C {lab_pin.sym} 3020 870 0 1 {name=p169 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 3020 900 0 1 {name=p170 sig_type=std_logic lab=GL}
 T {draws I0 I_u/x_l} 3040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CU model=cap_cmim w=75.6u l=75.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CU model=cap_cmim w=81.65u l=81.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1070 0 1 {name=p171 sig_type=std_logic lab=GU}
 C {lab_pin.sym} 200 1130 0 1 {name=p172 sig_type=std_logic lab=VDD}
-T {8.6 pF upper state, centres w0 at 1097 Hz with the bias core's I0 at tt} 240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CL model=cap_cmim w=75.6u l=75.6u m=1 spiceprefix=X}
+T {10 pF upper state} 240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CL model=cap_cmim w=81.65u l=81.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 1 {name=p173 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 600 1130 0 1 {name=p174 sig_type=std_logic lab=VDD}
-T {8.6 pF lower state} 640 1140 0 0 0.2 0.2 {}
+T {10 pF lower state} 640 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MO1U l=0.5u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1130 0 1 {name=p175 sig_type=std_logic lab=OU1}
 C {lab_pin.sym} 980 1100 0 0 {name=p176 sig_type=std_logic lab=GU}
