@@ -338,12 +338,13 @@ Each case below failed in the first cut or in the revised plan as first written.
      - ``ac_qmax``, ``noise_qmax`` (``channel_operating_point``, ``noise_operating_point``),
        doc/notes/channel-operating-point.md
    * - F25
-     - With 10 pF state capacitors the channel peaked at 950 Hz at tt, and the biquad's w0 fell
-       to 811 Hz at ss_cold, below the 822.75 Hz limit.
+     - With 10 pF state capacitors the channel peaks at 950 Hz at tt and 810.8 Hz at ss_cold,
+       below the 822.75 Hz limit.
      - high
-     - The state capacitors are 8.6 pF, which puts the peak at 1097.8 Hz at tt and 1159 Hz at
-       ff_hot (doc/notes/centre-frequency-centring.md).
-     - ``ac_qmax`` (``centre_frequency``), ``model`` (``model_centre_frequency``)
+     - None yet. State capacitors of 8.6 pF centred the peak at 1097.8 Hz at tt but raised one
+       biquad's Q-min to 1.257 at ss_cold, so they were taken back
+       (doc/notes/centre-frequency-centring.md).
+     - ``ac_qmax`` (``centre_frequency``), ``filt_biquad`` (``filter_q_min``)
    * - F26
      - Started from a settled point, the whole channel rings at rest with Q near 24 at tt and
        with a growing amplitude at ss_cold (922 Hz, +99.5 /s), although each biquad's .ac Q is

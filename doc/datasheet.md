@@ -4,7 +4,7 @@ You use this macro as one analysis channel of a filterbank for a fully implantab
 
 ## Function
 
-The input splitter turns the input current into two positive currents whose geometric mean is constant. A class-AB log-domain fourth-order One-Zero-Gammatone filter follows: one bandpass biquad with a zero, then three lowpass biquads. Every biquad has w0 = I0/(nCVT) and Q = I0/IQ, with I0 from the PTAT bias core and C = 8.6 pF, so the centre frequency does not move with temperature. The output stage copies the filtered current to IOUT and to the envelope detector, a splitter rectifier followed by a log-domain lowpass of about 95 ms. The Q control turns the envelope into IQ for all eight integrators, so Q falls from its designed 8 at rest to 1 for loud inputs and the gain at the centre frequency falls with it.
+The input splitter turns the input current into two positive currents whose geometric mean is constant. A class-AB log-domain fourth-order One-Zero-Gammatone filter follows: one bandpass biquad with a zero, then three lowpass biquads. Every biquad has w0 = I0/(nCVT) and Q = I0/IQ, with I0 from the PTAT bias core and C = 10 pF, so the centre frequency does not move with temperature. The output stage copies the filtered current to IOUT and to the envelope detector, a splitter rectifier followed by a log-domain lowpass of about 95 ms. The Q control turns the envelope into IQ for all eight integrators, so Q falls from its designed 8 at rest to 1 for loud inputs and the gain at the centre frequency falls with it.
 
 ```
   IIN ──► splitter ──► BP biquad ──► LP biquad ──► LP biquad ──► LP biquad ──► output stage ──► IOUT

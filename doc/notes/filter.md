@@ -8,7 +8,7 @@ Each `cab_integrator` re-splits its differential input. Pushed currents into INA
 
 The INB pin is the source of the common-gate pMOS MCI, whose gate VBC sits two IB diode drops (PC1, PC2) below VDD, and the mirror diode NSK takes its current from MCI's drain. The pin therefore rests within about 0.3 V of the state gates of the copies that feed it, which keeps their gate-drain tunnelling far below IQ/2.
 
-Each half holds its state on an 8.6 pF cmim capacitor at the gate of its state copies (GU, GL). The lower half draws I0 I_u/x_l from GL through MBL, whose gate sits one I0 drop (MDL) below the splitter gate XG. The upper half draws I0 I_l/x_u from GU through MBU, whose gate sits one I0 drop (MDU) below the gate of MAU, a diode that carries the lower splitter current through the cascoded nMOS mirror NRK to NRC. Each half receives IQ/2 from its own line (PQU, PQL), because two cells share each line, so
+Each half holds its state on a 10 pF cmim capacitor at the gate of its state copies (GU, GL). The lower half draws I0 I_u/x_l from GL through MBL, whose gate sits one I0 drop (MDL) below the splitter gate XG. The upper half draws I0 I_l/x_u from GU through MBU, whose gate sits one I0 drop (MDU) below the gate of MAU, a diode that carries the lower splitter current through the cascoded nMOS mirror NRK to NRC. Each half receives IQ/2 from its own line (PQU, PQL), because two cells share each line, so
 
 C n VT dx/dt = I0 d - (IQ/2) x
 
