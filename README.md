@@ -20,44 +20,45 @@ Each integrator state is a class-AB pair of positive currents whose only loss is
 
 The user's view of these figures, with min, typical and max over the corners, is in `doc/datasheet.md`.
 
-The table is made by `tools/results_table.py` from the report of one run of `.ci/run` in a clean clone with an empty HOME, on commit e29a9ab, whose circuits and benches are those of this commit (43 minutes on 8 cores, last line SIGNOFF FAIL, with every failed item then listed in signoff/pending). A corner left blank is one that the row does not name, or one that gave no value there. The bias core's figures come from its extracted layout and every other block's from its schematic, and no figure comes from the behavioural model, which is not built yet. That run ended SIGNOFF FAIL because the pending list of that commit predated the merged blocks. `signoff/pending` was then written from its report, so every row that is not met now stands there with its reason, and no circuit or bench changed after the run.
+The table is made by `tools/results_table.py` from the report of one run of `.ci/run` in a clean clone with an empty HOME, on commit 5feff67 (about 78 minutes on 8 cores, last line SIGNOFF FAIL). Two differences separate that run from this commit. The run had state capacitors of 8.6 pF, which centred the channel at 1097.8 Hz at tt but raised one biquad's Q-min to 1.257 at ss_cold against its limit of 1.25, a row met before, so this commit takes them back to 10 pF (doc/notes/centre-frequency-centring.md). With 10 pF the centre frequency is 950 Hz at tt and 810.8 Hz at ss_cold, and the tone benches at 1097 Hz sit off the Q-max peak. The model bench of this commit also settles the whole channel at Q-max for 25 ms, so that it prints its Q-max comparison (doc/notes/model-channel-runs.md). The run's other failure was a pending goal that it met. A corner left blank is one that the row does not name, or one that gave no value there. The bias core's figures come from its extracted layout, dynamic_range and model_agreement from the behavioural model, and every other figure from the schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Status |
 |---|---|---|---|---|---|---|
-| quiescent_power | ≤ 4 uW | 12.95 |  |  |  | pending |
+| quiescent_power | ≤ 4 uW | 1.718 |  |  |  | met |
 | powerdown_current | ≤ 20 nA |  |  | 7.795 |  | met |
-| bias_settle_enable | ≤ 1 ms | 1.13 |  | 0.6012 |  | pending |
-| bias_settle_supply | ≤ 1 ms | 0.9996 | 1.464 | 0.3042 |  | pending |
+| bias_settle_enable | ≤ 1 ms | 1.125 |  | 0.6048 |  | pending |
+| bias_settle_supply | ≤ 1 ms | 1.007 | 1.46 | 0.3076 |  | pending |
 | reference_startup | ≥ 1 nA | 2.055 | 1.696 | 2.598 |  | met |
-| centre_frequency | ≥ 822.75 and ≤ 1371.25 Hz |  |  |  |  | pending |
-| centre_frequency_mismatch | ≥ 822.75 and ≤ 1371.25 Hz |  |  |  | none of 16 | pending |
-| thd_qmin | ≤ 5 % | 15.68 | 39.79 | 9.491 |  | pending |
-| thd_qmin_mismatch | ≤ 5 % |  |  |  | 11.73 to 23.24, 5 of 8 | pending |
-| input_noise | ≤ 60 pA |  |  |  |  | pending |
-| channel_gain | ≥ 10 and ≤ 55 dB |  |  |  |  | pending |
-| compression | ≥ 2 |  |  |  |  | pending |
-| agc_stability | ≤ 25 % |  |  | 2.202 |  | pending |
-| dynamic_range | ≥ 78 dB |  |  |  |  | pending |
-| dynamic_range_stretch | ≥ 86 dB |  |  |  |  | stretch |
-| model_agreement | ≤ 1.5 dB |  |  |  |  | pending |
+| centre_frequency | ≥ 822.75 and ≤ 1371.25 Hz | 1098 |  | 1159 |  | pending |
+| centre_frequency_mismatch | ≥ 822.75 and ≤ 1371.25 Hz |  |  |  | 1024 to 1132, 10 of 16 | pending |
+| thd_qmin | ≤ 5 % | 8.803 | 45.12 | 11.95 |  | pending |
+| thd_qmin_mismatch | ≤ 5 % |  |  |  | 7.039 to 12.85, 4 of 8 | pending |
+| input_noise | ≤ 60 pA | 6.689 |  |  |  | met |
+| channel_gain | ≥ 10 and ≤ 55 dB | 26.49 |  | 28.95 |  | pending |
+| compression | ≥ 2 | 3.293 |  |  |  | met |
+| agc_stability | ≤ 25 % | 10.19 |  | 1.217 |  | pending |
+| dynamic_range | ≥ 78 dB | 100.1 | 114 | 63.07 |  | pending |
+| dynamic_range_stretch | ≥ 86 dB | 100.1 | 114 | 63.07 |  | stretch |
+| model_agreement | ≤ 1.5 dB | 0.3906 |  | 0.0174 |  | pending |
 | sequencer_bench | ≤ 0 | 0 |  |  |  | met |
 | sequencer_reset | ≤ 0 | 0 |  |  |  | met |
-| sequencer_slack_slow | ≥ 0 ns |  |  |  |  | pending |
-| sequencer_slack_fast | ≥ 0 ns |  |  |  |  | pending |
-| sequencer_routing | ≤ 0 |  |  |  |  | pending |
+| sequencer_slack_slow | ≥ 0 ns | 0.2735 |  |  |  | met |
+| sequencer_slack_fast | ≥ 0 ns | 0.1152 |  |  |  | met |
+| sequencer_routing | ≤ 0 | 0 |  |  |  | met |
 
 The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. Rows of the project's own (block rows such as a biquad's Q-max, the headroom of each block, the bias lines' settling, the reference's loop gain and the AGC step from a settled state) are in `signoff/channel.toml`, and their figures are in the same run's report. The drawn bias core has its own configuration, `signoff/bias_core.toml` (DRC, LVS, extraction and the I0 line current at every corner, with a planted layout fault that LVS catches).
 
 ## Open items
 
-The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The block rows of the bias core, the reference loop, the interface, the sequencer and the envelope and Q control are met at tt, ss_cold and ff_hot, except the AGC's headroom at ss_cold and ff_hot. The rebuilt integrators meet one biquad's Q-max and Q-min at tt and ss_cold and over 16 mismatch samples. The whole channel does not work yet, and every row that needs it stands in `signoff/pending`:
+The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at tt and ff_hot, judged by the net current into one state node, after a 25 ms transient (doc/notes/channel-operating-point.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
 
-- The whole channel has no operating point that is a solution. Newton iteration fails, and its transient fallback is still 5% off after 40 ms, so the .ac and .noise benches run no sweep and the transients do not start settled (doc/notes/channel-operating-point.md). Until the biquad outputs were cascoded, the channel also rang at rest (doc/notes/interstage-feedback.md).
-- The quiescent power is above its limit, for reasons not yet found.
-- At ff_hot one biquad's Q-max is 3.6, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md).
+- At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
+- The centre frequency is 810.8 Hz at ss_cold with 10 pF state capacitors. Smaller capacitors centre it but raise Q-min at ss_cold (doc/notes/centre-frequency-centring.md).
+- THD at the 1 uA tone at Q-min is 8.8% at tt. A biquad into its real load (the interstage cascode and the next biquad) makes four to five times the distortion that it makes into a fixed sink, mostly second harmonic (doc/notes/output-stage-distortion.md).
+- At ff_hot one biquad's Q-max is 3.5, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 63 dB for the same reason.
 - The headroom of the filter misses at every corner, and that of the AGC at ss_cold and ff_hot (doc/notes/agc-headroom.md).
-- The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp since they became sinks, so both wake rows miss.
-- The behavioural model, the sequencer's OpenROAD flow and the circuit and logic faults are not built yet.
+- The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
+- The whole CI run takes about 78 minutes on 8 cores against its 30-minute aim.
 
 `make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.
 
@@ -88,6 +89,7 @@ The pins, the operating range and the wake-up behaviour are in `doc/datasheet.md
 | Sequencer | `rtl/wake_sequencer.sv`, testbenches in `tb/`, stock ORFS flow in `flow/` (`make flow`, into `build/flow/`) |
 | Testbenches | `benches/*.sp`, one ngspice deck per figure, with `benches/fixture.spice` and `benches/controls.spice` |
 | Measurements | `ozgf/` (THD, noise integration, settling, drift, resonance, compression, step overshoot), tests in `tests/` |
+| Model | `ozgf/model.py`, its command bench `benches/model.py`, described in `doc/model.md` |
 | Configuration | `signoff/channel.toml`, which includes the locked `signoff/channel.limits.toml`, `signoff/bias_core.toml`, and `signoff/pending` |
 | Datasheet | `doc/datasheet.md`, its tables and curves written by `tools/datasheet.py` from one run's folder (`python3 tools/datasheet.py build/signoff/channel RUN_NAME`) |
 | Notes | `doc/design_review.rst`, block guides and design notes in `doc/notes/`, recorded sweeps in `doc/` |
@@ -102,35 +104,35 @@ Four longer runs are make targets outside CI, each recording its results in `doc
 
 ## Testbench times
 
-The run times below come from the same CI run, one ngspice process a run, with up to eight at once.
+The run times below come from the same CI run, one ngspice process a run, with up to eight at once. The command benches are not in the table: the model bench took 532 s at tt, 359 s at ss_cold and 1029 s at ff_hot, and the flow bench about 2 minutes.
 
 | Bench | Runs | Longest run (min) | Longest at | All runs (min) |
 |---|---|---|---|---|
-| ac_qmax | 19 | 3.7 | tt_sample_10 | 30.3 |
-| agc_clamp | 1 | 0.0 | ff_hot | 0.0 |
-| agc_env | 3 | 3.7 | tt | 10.8 |
+| ac_qmax | 19 | 17.3 | tt_sample_14 | 144.0 |
+| agc_clamp | 1 | 0.1 | ff_hot | 0.1 |
+| agc_env | 3 | 4.2 | tt | 12.0 |
 | agc_follower_loop | 3 | 0.0 | ff_hot | 0.0 |
 | agc_headroom | 3 | 0.0 | ss_cold | 0.1 |
 | agc_idle | 1 | 0.1 | tt | 0.1 |
-| agc_law | 11 | 0.1 | tt_sample_2 | 0.7 |
-| agc_step | 6 | 7.6 | tt | 41.2 |
-| bias_dc | 3 | 0.5 | ss_cold | 1.1 |
+| agc_law | 11 | 0.1 | ss_cold | 0.7 |
+| agc_step | 6 | 10.6 | ss_cold | 50.4 |
+| bias_dc | 3 | 0.5 | ss_cold | 1.2 |
 | bias_start | 3 | 0.1 | ss_cold | 0.3 |
-| bias_wake | 3 | 0.8 | ff_hot | 2.1 |
-| channel | 3 | 10.2 | tt | 25.8 |
-| compression | 1 | 1.8 | tt | 1.8 |
-| filt_biquad | 19 | 7.4 | ff_hot | 71.1 |
+| bias_wake | 3 | 0.7 | tt | 2.1 |
+| channel | 3 | 14.4 | tt | 33.2 |
+| compression | 1 | 12.1 | tt | 12.1 |
+| filt_biquad | 19 | 9.0 | ff_hot | 68.8 |
 | filt_stack_loop | 3 | 0.0 | ff_hot | 0.0 |
-| headroom | 3 | 0.7 | ff_hot | 1.9 |
-| idle | 1 | 1.1 | tt | 1.1 |
-| noise_qmax | 1 | 0.7 | tt | 0.7 |
-| pd_leak | 3 | 0.1 | tt | 0.1 |
+| headroom | 3 | 0.6 | tt | 1.5 |
+| idle | 1 | 8.2 | tt | 8.2 |
+| noise_qmax | 1 | 6.0 | tt | 6.0 |
+| pd_leak | 3 | 0.0 | tt | 0.1 |
 | powerdown | 1 | 0.2 | ff_hot | 0.2 |
-| ring_qmax | 3 | 0.1 | ss_cold | 0.3 |
+| ring_qmax | 3 | 11.3 | tt | 22.2 |
 | seq_cosim | 3 | 0.3 | ff_hot | 0.7 |
-| startup | 3 | 0.8 | tt | 1.8 |
-| tone_qmin | 13 | 7.6 | tt_sample_5 | 66.7 |
-| wake_burst | 6 | 13.4 | tt_tone_amp_1u | 45.4 |
-| wake_enable | 3 | 1.9 | ff_hot | 4.0 |
-| wake_supply | 3 | 1.1 | ss_cold | 2.6 |
-| total | 125 | 13.4 | wake_burst tt_tone_amp_1u | 311.1 |
+| startup | 3 | 1.1 | ss_cold | 2.3 |
+| tone_qmin | 13 | 9.3 | ss_cold | 68.2 |
+| wake_burst | 6 | 11.8 | tt_tone_amp_1u | 41.3 |
+| wake_enable | 3 | 2.5 | ff_hot | 5.0 |
+| wake_supply | 3 | 1.3 | ss_cold | 2.7 |
+| total | 125 | 17.3 | ac_qmax tt_sample_14 | 483.3 |
