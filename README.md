@@ -50,7 +50,7 @@ The input-referred noise is an estimate from `.noise`, because ngspice has no pe
 
 ## Open items
 
-The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at tt and ff_hot, judged by the net current into one state node, after a 25 ms transient (doc/notes/channel-operating-point.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
+The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at every corner with 10 pF state capacitors (and at tt and ff_hot with 8.6 pF), judged by the net current into one state node, after a 25 ms transient (doc/notes/channel-operating-point.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
 
 - At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
 - The centre frequency is 810.8 Hz at ss_cold with 10 pF state capacitors. Smaller capacitors centre it but raise Q-min at ss_cold (doc/notes/centre-frequency-centring.md).
