@@ -191,6 +191,19 @@ xs vdd 0 iin u0 l0 ib0 mute muteb gms_split
 """
 
 
+def ac_at_iq(label, raw, i0, ratio, vectors):
+    """An .ac sweep at IQ = ratio I0 from its own settled point, with that point judged."""
+    return f"""
+* small signal at IQ = {ratio:g} I0
+alterparam iq={i0 * ratio:.6e}
+reset
+{FALLBACK}
+alter vrest dc = $restv
+ac dec 100 20 50k
+write {raw} {vectors}
+{OPERATING_POINT % {'label': label}}"""
+
+
 def biquad_deck(bias):
     """Splitter and two lowpass biquads joined by the interstage cascode, at both ends of the IQ range."""
     i0 = bias["line_i0_1"]
@@ -222,16 +235,7 @@ set num_threads=1
 echo rest_v = $restv
 """
     for label, ratio in (("qmax", 1 / 8), ("qmin", 1.0)):
-        body += f"""
-* small signal at IQ = {ratio:g} I0
-alterparam iq={i0 * ratio:.6e}
-reset
-{FALLBACK}
-alter vrest dc = $restv
-ac dec 100 20 50k
-write biquad_{label}.raw i(vmu) i(vml) i(vou) i(vol)
-{OPERATING_POINT % {'label': label}}
-"""
+        body += ac_at_iq(label, f"biquad_{label}.raw", i0, ratio, "i(vmu) i(vml) i(vou) i(vol)") + "\n"
     body += TONES.format(i0=i0) % {"raw": "tones.raw", "vectors": "i(vmu) i(vml)"}
     body += ".endc"
     return body, ["op_error_pct_qmax", "op_error_pct_qmin", "op_drift_pct_qmax", "op_drift_pct_qmin", "rest_v"]
@@ -287,16 +291,7 @@ write noise.raw inoise_spectrum
 {OPERATING_POINT % {'label': 'noise'}}
 """
     for label, ratio in (("bandpass_qmax", 1 / 8), ("bandpass_qmin", 1.0)):
-        body += f"""
-* small signal at IQ = {ratio:g} I0
-alterparam iq={i0 * ratio:.6e}
-reset
-{FALLBACK}
-alter vrest dc = $restv
-ac dec 100 20 50k
-write {label}.raw i(vou) i(vol)
-{OPERATING_POINT % {'label': label}}
-"""
+        body += ac_at_iq(label, f"{label}.raw", i0, ratio, "i(vou) i(vol)") + "\n"
     body += ".endc"
     return body, ["op_error_pct_noise", "op_drift_pct_noise", "op_error_pct_bandpass_qmax",
                   "op_drift_pct_bandpass_qmax", "op_error_pct_bandpass_qmin", "op_drift_pct_bandpass_qmin"]
