@@ -14,7 +14,7 @@ This hard macro is one analysis channel of a biomimetic filterbank for a fully i
   bias core (drawn): PTAT reference with start-up and VDDA_OK ──► mirror bank ──► I0, IZ, I_B, Itail, offset, envelope biases (sunk)
 ```
 
-Each integrator state is a class-AB pair of positive currents whose only loss is IQ/2 a half, so a biquad's damping is one ratio of mirror currents and no state current is cancelled by another one. Every nanoamp bias line is a current that the bias core or the Q control sinks from a pMOS diode in its consumer, because an lv nMOS diode cannot hold 4 VT at a nanoamp at the fast corner and 70 C. The Q control follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β = 1. The threshold Ith subtracts from the envelope, so it enters the law with a negative sign, and the law clips at zero, which holds the channel at Q-max at rest.
+Each integrator state is a class-AB pair of positive currents whose only loss is IQ/2 a half, so a biquad's damping is one ratio of mirror currents and no state current is cancelled by another one. Every nanoamp bias line is a current that the bias core or the Q control sinks from a pMOS diode in its consumer, because an lv nMOS diode cannot hold 4 VT at a nanoamp at the fast corner and 70 C. The Q control follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β close to 1 at the typical corner, and lower (a flatter law) at the fast corner and 70 °C. The threshold Ith subtracts from the envelope, so it enters the law with a negative sign, and the law clips at zero, which holds the channel at Q-max at rest.
 
 ## Results
 

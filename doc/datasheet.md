@@ -41,13 +41,15 @@ The input splitter turns the input current into two positive currents whose geom
 
 ## Q control
 
-IQ follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β = 1, where ICP is the envelope current. Note that the threshold Ith subtracts from the envelope, so it enters the law with a negative sign. The law clips at zero below the threshold, which holds the channel at Q-max (IQ = I0/8) at rest, and it reaches Q-min (IQ = I0) for loud inputs.
+IQ follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β close to 1 at the typical corner, and lower (a flatter law) at the fast corner and 70 °C, where ICP is the envelope current. Note that the threshold Ith subtracts from the envelope, so it enters the law with a negative sign. The law clips at zero below the threshold, which holds the channel at Q-max (IQ = I0/8) at rest, and it reaches Q-min (IQ = I0) for loud inputs.
 
 ## Power-down and wake-up
 
 With EN low the analog header opens, the reference is held off, and the sequencer's rail collapses, so only the EN input and the header drivers draw from VDDD. The power-down current counts VDDA and VDDD together.
 
-When EN rises, the reference starts and raises VDDA_OK after about 150 us. The sequencer then synchronises the release with two clock edges and counts 1280 periods (39.1 ms at 32.768 kHz) with CLAMP and MUTE high. CLAMP holds the envelope at the Q-max state and every filter state at its balance point, and MUTE holds IOUT quiet. Both are released together and READY rises. You can leave CLK running, because the sequencer ignores it once READY is high, and EN low clears it at once with or without a clock.
+In power-down the sequencer's rail is off, so CLAMP and MUTE are low and IOUT is not disconnected. A stimulator-input mirror that stays biased drives current into IOUT, so bias it down with the channel.
+
+When EN rises, the reference starts and raises VDDA_OK as soon as it carries current, well before the bias lines settle. The sequencer then synchronises the release with two clock edges and counts 1280 periods (39.1 ms at 32.768 kHz) with CLAMP and MUTE high. CLAMP holds the envelope at the Q-max state and every filter state at its balance point, and MUTE holds IOUT quiet. Both are released together and READY rises. You can leave CLK running, because the sequencer ignores it once READY is high, and EN low clears it at once with or without a clock.
 
 ## Electrical characteristics
 

@@ -20,7 +20,7 @@ When CLAMPB_A is low, three 0.15/40 pMOS devices in series pull the capacitor no
 
 q_control sums the envelopes and takes the threshold off in one node. Its own envelope is copied with weight 1/2 and each neighbour input (ENV_L1, ENV_L2, ENV_H1, ENV_H2) with weight 1/8, so the weights sum to one. A pMOS copy of 13/5 ITH (13 nA) is pushed back into the same node. The nMOS mirror in front of it uses 0.15/250 lower devices under 0.15/40 cascodes, so that its 1 nA units sit above 4 VT at ff_hot. 13 nA in this scale is half of the 10 nA rectifier floor plus a 16 nA threshold. What remains, I_CP + I_th = max(0, ENV/2 + sum/8 - 13 nA), flows through two diodes in series (the plus stack), and I0control = 2 I0C = 10 nA flows through the minus stack. With K = (I_CP + I_th)/I0control, the two stacks differ by 2 n VT ln K.
 
-An nMOS pair with a 9 ITAIL tail turns this into a tanh with beta close to 1, because the gate-source slope of the pMOS stacks and the bulk-referenced slope of the nMOS pair are nearly equal. The tail mirror is cascoded with short devices (0.15/20), so that its copy sees the drain voltage of its diode at ff_hot, where the 0.15/100 diode is not saturated. The current of the minus-gate device is added to a copy of IOFS in the IQ master (nine units of 0.45/30). A seventeen-unit copy of that master feeds the nMOS sink master, eight strings of four 0.3/100 units in parallel, and each IQ line is one such string. IQ = 1/8 × 17/9 (IOFS + 9 ITAIL (1 + tanh(ln K))/2) = 17/16 I0 (9/16 + 7/16 tanh(ln K)) before gate current. The sixteenth above the law makes up the gate current that the strings lose at Q-min (7% to 12% at ff_hot) and puts Q-max near 1/8 at tt. doc/notes/agc-iq-sinks-ff-hot.md gives the reasons for the strings. The sink master carries eight times a line's current, so the IQ lines settle with (C_master + 8 C_line) nVT/(8 IQ). From the 1920 um2 of string gates this is estimated at about 70 us at Q-max at tt (not simulated). The plus-gate device drains into MDUMP, a copy of the IQ master, so that both pair devices see the same drain voltage.
+An nMOS pair with a 9 ITAIL tail turns this into a tanh with beta close to 1 at the typical corner, because the gate-source slope of the pMOS stacks and the bulk-referenced slope of the nMOS pair are nearly equal. The tail mirror is cascoded with short devices (0.15/20), so that its copy sees the drain voltage of its diode at ff_hot, where the 0.15/100 diode is not saturated. The current of the minus-gate device is added to a copy of IOFS in the IQ master (nine units of 0.45/30). A seventeen-unit copy of that master feeds the nMOS sink master, eight strings of four 0.3/100 units in parallel, and each IQ line is one such string. IQ = 1/8 × 17/9 (IOFS + 9 ITAIL (1 + tanh(ln K))/2) = 17/16 I0 (9/16 + 7/16 tanh(ln K)) before gate current. The sixteenth above the law makes up the gate current that the strings lose at Q-min (7% to 12% at ff_hot) and puts Q-max near 1/8 at tt. doc/notes/agc-iq-sinks-ff-hot.md gives the reasons for the strings. The sink master carries eight times a line's current, so the IQ lines settle with (C_master + 8 C_line) nVT/(8 IQ). From the 1920 um2 of string gates this is estimated at about 70 us at Q-max at tt (not simulated). The plus-gate device drains into MDUMP, a copy of the IQ master, so that both pair devices see the same drain voltage.
 
 I0control is set so that K = 4 for the 1 uA tone at Q-min. The channel output then has an IENV copy of about 160 nA peak, whose envelope is 104 to 108 nA, so (108/2 - 13)/10 = 4.1.
 

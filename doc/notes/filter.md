@@ -14,7 +14,7 @@ C n VT dx/dt = I0 d - (IQ/2) x
 
 holds for each state with d the re-split input. Nothing that is proportional to a state is cancelled by another current, so the damping is a ratio of mirror currents and a mismatch moves it by the mismatch of that ratio. The copies OU1, OU2, OL1 and OL2 feed the other integrators.
 
-While CLAMPB is low, SW joins GU and GL, which holds the state at balance (x_u = x_l) while the common mode settles. The sequencer holds CLAMP high through power-down and the count, so every state leaves the count from balance.
+While CLAMPB is low, SW joins GU and GL, which holds the state at balance (x_u = x_l) while the common mode settles. The sequencer holds CLAMP high through the count, so every state leaves the count from balance.
 
 ## Biquads
 

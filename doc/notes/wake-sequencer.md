@@ -19,7 +19,7 @@ MUTE_DELAY releases MUTE later than CLAMP, so that the AGC could leave Q-max whi
 
 ## Supply
 
-The sequencer's cells stand on VDDS, a rail that the leaf cell seq_switch connects to VDDD through a pMOS header (4/0.5) while EN is high. With EN low the rail collapses, so the flip-flops' leakage cannot reach VDDD. The header's gate is driven by an inverter on VDDD, which with the EN input of pd_switch is all that draws from VDDD in power-down. VDDA_OK rises only after the reference runs, about 150 us after EN, which is long after VDDS is up, so the asynchronous clear holds the sequencer until the rail and the reference are both up.
+The sequencer's cells stand on VDDS, a rail that the leaf cell seq_switch connects to VDDD through a pMOS header (4/0.5) while EN is high. With EN low the rail collapses, so the flip-flops' leakage cannot reach VDDD. The header's gate is driven by an inverter on VDDD, which with the EN input of pd_switch is all that draws from VDDD in power-down. VDDA_OK rises once the reference carries current, so the asynchronous clear holds the sequencer until the rail and the reference are both up.
 
 ## Testbenches
 
