@@ -353,3 +353,9 @@ Each case below failed in the first cut or in the revised plan as first written.
      - high
      - None yet. The mode is not traced (doc/notes/channel-operating-point.md).
      - ``ring_qmax`` (``channel_q_max``), ``ac_qmax`` at ss_cold
+   * - F27
+     - At Q-max a state's common mode has a DC gain of 16 on the rectified signal, and unequal
+       half paths turn it into output DC (64% of the fundamental at 3 nA).
+     - high
+     - None yet. A common-mode servo lowered Q-max (doc/notes/state-common-mode.md).
+     - ``tone_qmax``

@@ -1,0 +1,43 @@
+# Common mode of the states at Q-max
+
+At Q-max the output of the whole channel carries a DC as large as its fundamental, and the gain at the tone falls far below the .ac gain, from tones of 0.3 nA up. The bench `tone_qmax` shows it. It runs the channel's blocks with the extracted bias core, CLAMP routed to the Q control alone so that the envelope stays at the Q-max state, and the filter's clamp input tied to its released level. Each run takes its point from a 25 ms transient, reads the .ac gain at 1097 Hz there, and then reads the output over the last ten periods of a 30 ms tone.
+
+`signoff sim signoff/channel.toml tone_qmax --corner tt,ss_cold,ff_hot --at tone_amp=300p,3n,30n` on the schematic netlists of this commit read at tt:
+
+| Tone (peak) | Fundamental | Output DC | DC / fundamental | Gain | .ac gain | Supply |
+|---|---|---|---|---|---|---|
+| 0.3 nA | 15.7 nA | 22.7 nA | 145% | 34.4 dB | 35.1 dB | 1.98 uA |
+| 3 nA | 50.3 nA | 32.1 nA | 64% | 24.5 dB | 35.1 dB | 5.17 uA |
+| 30 nA | 87.6 nA | 132.7 nA | 151% | 9.3 dB | 35.1 dB | 14.1 uA |
+
+The output DC still moves by 30% and 56% of the fundamental between the last two sets of ten periods at 0.3 nA and 30 nA, so those two figures are not settled. The limit is that of tone_output_dc, 5%.
+
+At ff_hot the same run read 119%, 89% and 237% of the fundamental at the three tones, settled to about 1%, with the gain 0.1, 5.8 and 21.9 dB below the .ac gain of 37.0 dB. At ss_cold the .ac gain at 1097 Hz is only 8.0 dB, because the peak sits near 810 Hz there, and the channel rings at rest (doc/notes/channel-operating-point.md), so the output DC moves by more than the fundamental over the run at 0.3 and 3 nA (907% and 246%). At 30 nA it read 9.9%.
+
+## Cause
+
+Each integrator half follows C n VT dx/dt = I0 d − (IQ/2) x. Once the input difference of an integrator is larger than IB, its re-split halves d are rectified copies of that difference, so the common mode of the state follows the rectified signal with a DC gain of 2 I0/IQ, which is 16 at Q-max. At the centre frequency the difference at the first integrator of a biquad is about Q times the biquad's input, so the common mode of every state settles near (2Q/π) times its differential amplitude, about five times at Q-max and 0.6 times at Q-min. The differential part is exact only while the two halves see identical paths. They do not. The upper copies of each state feed INA pins and the lower copies INB pins, whose voltages differ and follow their own currents, and the upper re-split half reaches its divider through an nMOS mirror. At rest the halves of the last state already differ by 20% (28.4 nA and 35.1 nA in the signal path alone, below). A conversion of that size applied to a common mode five times the signal gives the output DC above. As the common mode grows into the microamps, the copies and mirrors leave their weak-inversion range, which is the likely reason why the differential gain falls with it. That was not run apart.
+
+The same figures came from the signal path alone, with every bias line sunk at the channel's currents and the IQ lines at Q-max (scratch decks, tt, schematic netlists). At a 3 nA tone the last state's common mode was 295 nA against a differential amplitude of 49 nA, with a differential DC of 61 nA.
+
+## Attempts
+
+Every attempt below kept the pseudo-differential class-AB OZGF with w0 = I0/nCVT and Q = I0/IQ. Each adds a common-mode servo to every integrator, a term that is equal in both halves' equations, so that it cancels from the differential equation. The servo is a pMOS pair of the state geometry (60/0.5, bulk on its source) with its gates on GU and GL and a tail of κ I0 from an I0 slave. Each pair current is folded through an nMOS and a pMOS mirror into the opposite state gate, so the upper state receives κ I0 x_l/(x_u + x_l) and the lower state κ I0 x_u/(x_u + x_l). The loss added to each half is then κ I0 x_u x_l/(x_u + x_l), the same in both halves, and it vanishes on the smaller half, so it cannot drive a half towards zero. Figures are from scratch decks at tt on the schematic netlists: the signal path alone as above, and one lowpass biquad behind the input splitter in the filt_biquad setup. None of these circuits is committed.
+
+| Attempt | Fold | Rest of a state | Last state at a 3 nA tone: amplitude, DC, common mode | Biquad Q-max (.ac) |
+|---|---|---|---|---|
+| None | | 30 to 40 nA | 49 nA, −61 nA, 295 nA | 7.01, f0 950 Hz |
+| 1, κ = 0.5 | nMOS 0.5/160, pMOS 2/32 | 6 nA | 76 nA, −12 nA, 95 nA | 5.28, f0 940 Hz |
+| 1, κ = 1 | as above | 4 nA | 51 nA, −4.6 nA, 42 nA | |
+| 2, κ = 0.5 and 1 | nMOS 0.5/20, pMOS 0.5/16 | | | 5.56 and 4.57, f0 1009 and 1022 Hz |
+| 3, κ = 0.5 | as 2, pair 60/2 | | | 6.28, f0 986 Hz |
+| 4, κ = 0.5 | as 1, each pair drain held by a cascode that an nMOS amplifier regulates | | | 5.41, f0 935 Hz |
+| Reference, κ = 0.5 and 1 | pair drains held at 0.3 V, ideal copies | | | 8.40 and 8.14, Q-min 1.19 at κ = 1 |
+
+The servo cuts the common mode as intended, by seven times at κ = 1, and with ideal copies it leaves Q-min alone and raises Q-max a little, because the states rest at lower currents. The real folds lower Q-max by 25% to 45% against the ideal copies. With the nMOS side ideal and the pMOS side real, Q-max read 7.67, and with the pMOS side ideal and the nMOS side real, 6.04, so most of the error comes from the nMOS side. Holding the pair's drains (attempt 4) hardly helped, so the nMOS mirror itself bends the share, through its lag at a fraction of a nanoamp with the long devices and through the unequal drain voltages of its diode and copy with the short ones. Any term of the servo that is not exactly proportional to the pair's share, or that lags it, enters the damping with the servo's strength, which is four to eight times IQ/2 at Q-max. A pair longer than the state devices has a different slope factor and raised Q-max to 10.4 with ideal copies.
+
+Two further faults showed once the states rested at a few nanoamps. The output mirror of out_stage (4/2 nMOS) copies 6.5 nA with a gain of 1.41, because at that current its diode and its copy sit at very different drain voltages, so IOUT rests at −3.3 nA even when the last state is nearly balanced. The differential DC that remains with the servo, 9% to 17% of the amplitude, is of the size that the unequal paths of the halves give with the smaller common mode.
+
+## Next
+
+The servo needs a fold that copies its share to a fraction of a percent with a lag far below a period, for example mirrors whose copy and diode see the same drain voltage, run at more current than a fraction of a nanoamp. The state copies need equal drain voltages whatever pin they feed, and the output mirror a diode that keeps 4 VT at the rest current. Until then the rows tone_qmax_output_dc and tone_qmax_settled stay in `signoff/pending`.
