@@ -31,6 +31,13 @@ let ac_gain_db = db(i(vsense))
 echo ac_gain_db = $&ac_gain_db
 set ac_gain = $&ac_gain_db
 
+* judge the rest point by the net current into the third biquad's first upper state
+* All terminal currents point into the state node, the copies' gate currents included.
+let charge = @n.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let loss = -(@n.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)
+echo op_error_pct = $&op_error_pct
+
 * the tone from the same rest point, read over its last ten periods
 save i(vsense) i(vdda) @n.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids]
 tran 5u 30m 0 5u

@@ -355,7 +355,7 @@ Each case below failed in the first cut or in the revised plan as first written.
      - ``ring_qmax`` (``channel_q_max``), ``ac_qmax`` at ss_cold
    * - F27
      - At Q-max a state's common mode has a DC gain of 16 on the rectified signal, and unequal
-       half paths turn it into output DC (64% of the fundamental at 3 nA).
+       half paths turn it into output DC (64% of the fundamental at 3 nA at tt).
      - high
      - None yet. A common-mode servo lowered Q-max (doc/notes/state-common-mode.md).
      - ``tone_qmax``

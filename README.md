@@ -52,7 +52,7 @@ The input-referred noise is an estimate from `.noise`, because ngspice has no pe
 
 The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at every corner with 10 pF state capacitors (and at tt and ff_hot with 8.6 pF), judged by the net current into one state node, after a 25 ms transient (doc/notes/channel-operating-point.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
 
-- At Q-max the output carries a DC as large as its fundamental for tones from 0.3 nA up, and at 3 and 30 nA the gain at the tone is 10 and 26 dB below the .ac gain at tt, because the common mode of every state follows the rectified signal with a DC gain of 16 and the unequal paths of the two halves turn it into output DC (`tone_qmax`, doc/notes/state-common-mode.md).
+- At Q-max the output carries a DC as large as its fundamental for tones from 0.3 nA up, and at 3 and 30 nA the gain at the tone is 10 and 26 dB below the .ac gain at tt (signoff sim on the deck and schematic netlists of 2342868), because the common mode of every state follows the rectified signal with a DC gain of 16 and the unequal paths of the two halves turn it into output DC (`tone_qmax`, doc/notes/state-common-mode.md).
 - At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
 - The centre frequency is 810.8 Hz at ss_cold with 10 pF state capacitors. Smaller capacitors centre it but raise Q-min at ss_cold (doc/notes/centre-frequency-centring.md).
 - THD at the 1 uA tone at Q-min is 8.8% at tt. A biquad into its real load (the interstage cascode and the next biquad) makes four to five times the distortion that it makes into a fixed sink, mostly second harmonic (doc/notes/output-stage-distortion.md).

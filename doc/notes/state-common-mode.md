@@ -1,8 +1,8 @@
 # Common mode of the states at Q-max
 
-At Q-max the output of the whole channel carries a DC as large as its fundamental, and the gain at the tone falls far below the .ac gain, from tones of 0.3 nA up. The bench `tone_qmax` shows it. It runs the channel's blocks with the extracted bias core, CLAMP routed to the Q control alone so that the envelope stays at the Q-max state, and the filter's clamp input tied to its released level. Each run takes its point from a 25 ms transient, reads the .ac gain at 1097 Hz there, and then reads the output over the last ten periods of a 30 ms tone.
+At Q-max the output of the whole channel carries a DC as large as its fundamental, and the gain at the tone falls far below the .ac gain, from tones of 0.3 nA up. The bench `tone_qmax` shows it. It runs the channel's blocks with the extracted bias core, CLAMP routed to the Q control alone so that the envelope stays at the Q-max state, and the filter's clamp input tied to its released level. Each run takes its point from a 25 ms transient, reads the .ac gain at 1097 Hz there, and then reads the output over the last ten periods of a 30 ms tone. It prints op_error_pct, the net current into the third biquad's first upper state at that point as in ac_qmax, which read 0.58% at tt at 3 nA. The figure is printed and not held by a row, and it was added after the corner runs below, so it has not been read at ss_cold or ff_hot.
 
-`signoff sim signoff/channel.toml tone_qmax --corner tt,ss_cold,ff_hot --at tone_amp=300p,3n,30n` on the schematic netlists of this commit read at tt:
+`signoff sim signoff/channel.toml tone_qmax --corner tt,ss_cold,ff_hot --at tone_amp=300p,3n,30n` with the deck and schematic netlists of commit 2342868 read at tt:
 
 | Tone (peak) | Fundamental | Output DC | DC / fundamental | Gain | .ac gain | Supply |
 |---|---|---|---|---|---|---|
