@@ -354,8 +354,9 @@ Each case below failed in the first cut or in the revised plan as first written.
      - None yet. The mode is not traced (doc/notes/channel-operating-point.md).
      - ``ring_qmax`` (``channel_q_max``), ``ac_qmax`` at ss_cold
    * - F27
-     - At Q-max a state's common mode has a DC gain of 16 on the rectified signal, and unequal
-       half paths turn it into output DC (64% of the fundamental at 3 nA at tt).
+     - State common mode has DC gain 16 at Q-max; unequal halves make output DC (64% of the
+       fundamental, 3 nA, tt).
      - high
-     - None yet. A common-mode servo lowered Q-max (doc/notes/state-common-mode.md).
+     - None yet; a loss x_u x_l/30 cut it to 9% but stops the channel's start
+       (doc/notes/state-common-mode.md).
      - ``tone_qmax``
