@@ -40,7 +40,7 @@ Two further faults showed once the states rested at a few nanoamps. The output m
 
 ## Attempt 5: a product loss
 
-The pair servo needs a fold because its tail sits below VDD, and a state gate rests only about 0.11 V below VDD at 10 nA at tt, so a pair drain cannot feed the gate directly. Tried without a fold, with the pair drains on the opposite gates, one biquad's Q-max read 3.3, because the pair devices then run with almost no drain-source voltage. A plain source from VDD does fit, the same headroom as PQU. Attempt 5 therefore adds to each integrator two single fingers of the state device (2/0.5, one thirtieth of it), SXU with its gate on GL and its drain on GU, and SXL the other way round. Each half then loses x_u x_l/30, the same term in both halves, so it cancels exactly from the difference, needs no fold and no bias, and grows with the square of the common mode. The circuit is not committed. Figures are at the named corners on schematic netlists. The attempt's column comes from `signoff sim` with these cells (the loss copy still 2.1/32). The committed column for filt_biquad comes from the same deck with SXU and SXL removed at tt and ss_cold, and from the pending list at ff_hot, and for tone_qmax from the table above.
+The pair servo needs a fold because its tail sits below VDD, and a state gate rests only about 0.11 V below VDD at 10 nA at tt, so a pair drain cannot feed the gate directly. Tried without a fold, with the pair drains on the opposite gates, one biquad's Q-max read 3.3 (the filt_biquad setup in a scratch deck at tt), likely because the pair devices then run with almost no drain-source voltage; that was estimated, not printed. A plain source from VDD does fit, the same headroom as PQU. Attempt 5 therefore adds to each integrator two single fingers of the state device (2/0.5, one thirtieth of it), SXU with its gate on GL and its drain on GU, and SXL the other way round. Each half then loses x_u x_l/30, the same term in both halves, so it cancels exactly from the difference, needs no fold and no bias, and grows with the square of the common mode. The circuit is not committed. Figures are at the named corners on schematic netlists. The attempt's column comes from `signoff sim` with these cells (the loss copy still 2.1/32). The other figures of this section come from ngspice runs of the same decks that I edited by hand, as said beside each. The committed column for filt_biquad comes from the same deck with SXU and SXL removed at tt and ss_cold, and from the pending list at ff_hot, and for tone_qmax from the table above.
 
 | Run | Committed cells | Attempt 5 |
 |---|---|---|
@@ -50,13 +50,13 @@ The pair servo needs a fold because its tail sits below VDD, and a state gate re
 | tone_qmax 3 nA: fundamental, output DC | 50.3 nA, 64% | 1507 nA, 9.0% |
 | tone_qmax 30 nA | 87.6 nA, 151% | stopped at 7.2 ms with 'timestep too small' |
 
-The output DC falls seven to fifteen times and the gain no longer collapses. The fundamental rises so much because the states rest lower (about 11 nA instead of 30 to 40 nA), which moves each biquad's peak up by about 6% towards 1097 Hz and raises Q-max through the larger lag of the nodes that the states feed. The same lag takes the ss_cold Q-max past the filter_q_max limit of 10, a row that is met now. A loss copy of 2.25/32 instead of 2.1/32 brings it back to 9.66 (8.40 at tt, Q-min 1.15 and 1.18). Three more faults stop the attempt from landing:
+The output DC falls seven to fifteen times and the gain no longer collapses. The fundamental rises so much because the states rest lower, which moves each biquad's peak up towards 1097 Hz: filt_biquad's f0 at tt read 1010 Hz against 950 Hz before. In a scratch deck of the signal path with ideal line currents and a 1.2/0.5 loss device, the last state rested at 10 to 12 nA against 28 to 35 nA before. The higher Q-max likely comes from the larger lag of the nodes that the states feed; that was not run apart. It takes the ss_cold Q-max past the filter_q_max limit of 10, a row that is met now. A loss copy of 2.25/32 instead of 2.1/32 brought it back to 9.66 (8.40 at tt, Q-min 1.15 and 1.18), in the filt_biquad deck edited by hand. Three more faults stop the attempt from landing:
 
-- The 25 ms transient for the whole channel's operating point stops with 'timestep too small' at tt in ac_qmax and ring_qmax, both rows that are met now. The same deck with only SXU and SXL removed passes that transient. With Newton steps before the transient (`optran 1 1 1`), ac_qmax found a point with a charge error of 0.003%.
+- The 25 ms transient for the whole channel's operating point stops with 'timestep too small' at tt in ac_qmax and ring_qmax, both rows that are met now. The same deck with only SXU and SXL removed passes that transient. With Newton steps before the transient (`optran 1 1 1`, deck edited by hand), ac_qmax found a point with a charge error of 0.003%.
 - tone_qmax's own operating point judge read 13% after its 25 ms, so its .ac gain of 41.1 dB comes from an unsettled point and the gain figures above are not compared with it.
 - filt_biquad's judge, the ratio of MBU to the loss sources, read 3.3% at ff_hot, where SXU carries ten times PQU's current. The full charge balance of the same point, with the copies' gate currents, closed to 0.01%, so that judge has to count every device on the gate once SXU is there.
 
-With the output mirror of out_stage changed to four 4/2 devices in a cascoded stack, so that its diode and copy see the same V_DS, the output DC read 5.0% at 0.3 nA and 15.1% at 3 nA (tone_qmax, tt, with attempt 5). At 3 nA the output peaks near 1.5 uA, where the stack's extra gate-source drop likely leaves the copy short of compliance in the fixture's load; that was not run apart. Alone, that copy carries 6.72 nA for 6.5 nA and 1.29 nA for 1 nA, against 10.7 nA for 6.5 nA for the 4/2 pair now in out_stage, whose diode sits at 72 mV.
+With the output mirror of out_stage changed to four 4/2 devices in a cascoded stack, so that its diode and copy see the same V_DS, the output DC read 5.0% at 0.3 nA and 15.1% at 3 nA (tone_qmax, tt, with attempt 5). At 3 nA the output peaks near 1.5 uA, where the stack's extra gate-source drop likely leaves the copy short of compliance in the fixture's load; that was not run apart. Alone, in a scratch deck at tt with the copy's drain at 0.6 V, that copy carries 6.72 nA for 6.5 nA and 1.29 nA for 1 nA, against 10.7 nA for 6.5 nA for the 4/2 pair now in out_stage, whose diode sits at 72 mV.
 
 ## Next
 
