@@ -58,6 +58,43 @@ The output DC falls seven to fifteen times and the gain no longer collapses. The
 
 With the output mirror of out_stage changed to four 4/2 devices in a cascoded stack, so that its diode and copy see the same V_DS, the output DC read 5.0% at 0.3 nA and 15.1% at 3 nA (tone_qmax, tt, with attempt 5). At 3 nA the output peaks near 1.5 uA, where the stack's extra gate-source drop likely leaves the copy short of compliance in the fixture's load; that was not run apart. Alone, in a scratch deck at tt with the copy's drain at 0.6 V, that copy carries 6.72 nA for 6.5 nA and 1.29 nA for 1 nA, against 10.7 nA for 6.5 nA for the 4/2 pair now in out_stage, whose diode sits at 72 mV.
 
+## Attempt 5 again, with the loss copy and the judges
+
+The same cells were run again with the loss copies PQU and PQL at 2.25/32, every charge judge counting SXU's drain and SXL's gate, and filt_biquad's judge and the model's biquad judge changed to the full charge balance of the first upper state. The output stage was left as it is. None of it is committed. Every figure below comes from `signoff sim signoff/channel.toml BENCH --samples 0` on the schematic netlists with the extracted bias core, except where a scratch deck is named.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| filt_biquad | Q-max (.ac) | 8.40 | 9.66 | 2.82 |
+| filt_biquad | Q-min (.ac) | 1.146 | 1.183 | 0.912 |
+| filt_biquad | f0 at Q-max | 1011 Hz | 1022 Hz | 1015 Hz |
+| filt_biquad | op_error_pct | 0.003 | 0.001 | 0.004 |
+| filt_biquad | settle_err_pct | 4.3 | 1.8 | 0.03 |
+| filt_stack_loop | worst phase margin | 94.0 deg | 92.7 deg | 66.5 deg |
+| headroom | worst V_DS - 4 VT, deck without SXU and SXL in its list | -103 mV, PQU of the small half | -93 mV, PQL | -117 mV, PQL |
+| ac_qmax | cf_hz, q_spread_pct | 1011 Hz, 7.4% | stopped at the 30-minute time-out in its second transient | 1223 Hz, 2.4% |
+| ring_qmax | Q-max from the ring | 7.44 | 7.47 | not run |
+
+Sixteen mismatch samples of filt_biquad at tt (`--samples 16 --seed 1`) read Q-max 7.47 to 9.41 and a ring Q of 7.46 to 9.13. In one biquad at Q-max at tt the first state's halves rest at 9.38 nA and 9.29 nA (scratch deck of filt_biquad with the point printed), against about 40 nA without the product loss. At tt, ac_qmax needed its second transient of 45 ms for a point, which then read 0.098% off the charge balance. At ss_cold ring_qmax read a decaying ring, where with the committed cells the channel rings at rest with a growing amplitude (pending list).
+
+At tt the whole channel gave:
+
+| Bench | Figure | Attempt 5 | Committed cells |
+|---|---|---|---|
+| tone_qmax, 0.3 nA | fundamental, output DC, DC drift | 222 nA, 10.8%, 0.09% | 15.7 nA, 145%, 30% (this note's first table) |
+| tone_qmax, 3 nA | fundamental, output DC, DC drift | 1398 nA, 7.6%, 0.43% | 50.3 nA, 64%, 4.1% |
+| tone_qmax, 30 nA | | 'timestep too small' at 6.05 ms, at the input servo node | 87.6 nA, 151% |
+| tone_qmax | op_error_pct after 25 ms | 8.7% | 0.58% |
+| channel | gain at 10 nA, release, envelope drift | 25.4 dB, 1281.6 periods, 3.1% | 26.5 dB (8.6 pF), 5.3% |
+| compression | 10 nA tone | 31.5 dB, envelope drift 0.003% | 18.5 dB, 11.5% |
+| compression | 1 uA tone | 'timestep too small' at 38 us, at the input servo node | ratio 2.31 |
+| noise_qmax | input noise, op_error_pct | 3.06 pA, 0.098% | met |
+| idle | power | 1.15 uW | met |
+| model | whole channel at Q-min | transient point stops with 'timestep too small' at the input node | met |
+
+In the last column, the tone_qmax figures come from this note's first table and its op_error_pct from the run named there, the channel figures from the pending list (the gain from the CI run on 5feff67 with 8.6 pF state capacitors), the compression gain and ratio and 'met' from the CI run on 0169a53, and the compression envelope drift from the pending list. The compression figure for the 10 nA tone comes from `python3 -m ozgf.post gain` on the run's low.raw, because the bench stopped before its post. The 1 uA tone of the compression deck ran 5 ms without a stop with a maximum step of 1 us instead of 5 us (scratch deck), so that stop depends on the step; the model's stop is in a transient with 1 us steps already. The gain at the 0.3 nA tone, 57.4 dB, is not compared with an .ac gain here, because the point that gain would come from is not settled. The peak of the channel has moved from 950 Hz to 1011 Hz at tt (ac_qmax).
+
+Why it did not land: the ss_cold point of ac_qmax does not finish within the bench's time-out, which is a row met now (channel_operating_point), and the compression and model benches stop, which would leave the met rows compression, compression_gain_10na, model_centre_frequency and model_idle_q without a value. The tone_qmax point is 8.7% off after 25 ms, so its .ac gain is not a reference, and the output DC is still above the 5% of tone_qmax_output_dc. Cause of the stops and of the slow point: not found in this session.
+
 ## Next
 
-The product loss of attempt 5 is the form to finish: it needs a start-up that the whole channel's transient can pass, the loss copy raised with it, the judges widened, and an output mirror with the compliance of the present one. Otherwise, the servo needs a fold that copies its share to a fraction of a percent with a lag far below a period, for example mirrors whose copy and diode see the same drain voltage, run at more current than a fraction of a nanoamp. The state copies need equal drain voltages whatever pin they feed, and the output mirror a diode that keeps 4 VT at the rest current. Until then the rows tone_qmax_output_dc and tone_qmax_settled stay in `signoff/pending`.
+The product loss is the form to finish. It needs the cause of the stops at the input node found and removed (they came with the 30 nA tone of tone_qmax, the 1 uA tone of compression and the model's channel deck at Q-min; their cause was not run apart), a whole-channel point that settles within the benches' transients at every corner, and an output mirror whose diode and copy see the same drain voltage with the compliance of the present one, for the DC that remains. The changes of this attempt are not committed. Until the rows hold, tone_qmax_output_dc and tone_qmax_settled stay in `signoff/pending`.
