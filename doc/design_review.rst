@@ -357,6 +357,6 @@ Each case below failed in the first cut or in the revised plan as first written.
      - State common mode has DC gain 16 at Q-max; unequal halves make output DC (64% of the
        fundamental, 3 nA, tt).
      - high
-     - None yet; a loss x_u x_l/30 cut it to 8-11%, but large tones stop in 'timestep too
-       small' (doc/notes/state-common-mode.md).
+     - None yet; a loss x_u x_l/30 cut it to 8-11%, but whole-channel runs stop or outlast
+       their time-out (doc/notes/state-common-mode.md).
      - ``tone_qmax``
