@@ -10,9 +10,8 @@ Quiescent power after wake-up, no input
 .control
 set num_threads=1
 
-* Start from the settled rest state. Newton iteration diverges on the filter, and the default
-* 10 us fallback would start the run far from rest.
-optran 0 0 0 1u 25m 0
+* Start from the settled rest state, from benches/settled.py: a 45 ms transient settles the states
+* from ngspice's default start, and Newton iteration converges from its last point, set as nodesets.
 
 save i(vdda) i(vddd) v(vdda)
 tran 2u 8m 0 20u

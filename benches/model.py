@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -524,151 +525,157 @@ def noise_parameters(figures):
 def main():
     started = time.time()
     results = {}
-    try:
-        bias_body, bias_needed = bias_deck()
-        bias = run_deck("bias", "Model: bias core line currents", bias_body, bias_needed)
-        for name in ("i0_1", "iz", "itail", "iofs"):
-            print(f"line_{name}_na = {bias['line_' + name] * 1e9:.5g}")
-
-        body, needed = biquad_deck(bias)
-        figures = run_deck("biquad", "Model: splitter and lowpass biquad", body, needed)
-        poles = biquad_parameters(figures)
-        second, third, fundamental, total = thd_parameters("tones.raw", ["i(vmu)", "i(vml)"],
-                                                           poles["qmin"]["at_tone"])
-
-        body, needed = output_deck(bias, figures["rest_v"])
-        figures.update(run_deck("output", "Model: biquad and output stage", body, needed))
-        output_gain, copy_ratio, output_at_tone = output_parameters(figures)
-        last = thd_parameters("output_tones.raw", ["i(viout)"], output_at_tone)
-
-        body, needed = noise_deck(bias, figures["rest_v"])
-        figures.update(run_deck("noise", "Model: splitter and bandpass biquad noise", body, needed))
-        noise_frequency, noise_density = noise_parameters(figures)
-        fitted = bandpass_parameters(figures, poles)
-
-        body, needed = agc_deck(bias)
-        run_deck("agc", "Model: envelope detector and Q law", body, needed)
-        drive, envelope, law_envelope, law_iq, tau, envelope_gain = agc_parameters(bias)
-    except (SimulationError, MeasurementError, OSError) as error:
-        print(f"error: {error}")
-        return 1
-
-    channel = Channel(
-        r_max=1 / 8, r_min=1.0,
-        f0_max=poles["qmax"]["f0"], f0_min=poles["qmin"]["f0"],
-        q_max=poles["qmax"]["q"], q_min=poles["qmin"]["q"],
-        zero_max=fitted["bandpass_qmax"][1], zero_min=fitted["bandpass_qmin"][1],
-        bandpass_gain_max=fitted["bandpass_qmax"][0], bandpass_gain_min=fitted["bandpass_qmin"][0],
-        gain_max=poles["qmax"]["gain"], gain_min=poles["qmin"]["gain"],
-        output_gain=output_gain, copy_ratio=copy_ratio,
-        rectifier_input=drive, envelope_output=envelope,
-        law_envelope=law_envelope, law_ratio=law_iq, envelope_tau=tau,
-        noise_frequency=noise_frequency, noise_density=noise_density,
-        thd_input=np.array(THD_LEVELS), second_harmonic=second, third_harmonic=third,
-        fundamental_ratio=fundamental, last_second_harmonic=last[0], last_third_harmonic=last[1],
-        last_fundamental_ratio=last[2])
-
-    # model figures
-    try:
-        floor = channel.noise_floor(*NOISE_BAND)
-        capped = channel.thd(THD_SEARCH_TOP, TONE_HZ) < THD_LIMIT_PCT
-        if capped:
-            print(f"model: THD stays below {THD_LIMIT_PCT:g}% up to {THD_SEARCH_TOP:g} A, "
-                  "so the dynamic range is taken there and is a lower bound")
-            thd_input = THD_SEARCH_TOP
-        else:
-            thd_input = channel.thd_limit_input(THD_LIMIT_PCT, TONE_HZ, 1e-9, THD_SEARCH_TOP)
-        dr_db = dynamic_range_db(thd_input, floor)
-        idle_q, idle_ratio = channel.idle_q(*IDLE_BAND)
-        q_zero = channel.pole(channel.idle_ratio())[1]
-    except (MeasurementError, ValueError) as error:
-        print(f"error: {error}")
-        return 1
-
-    parameters = {
-        "f0_qmax_hz": channel.f0_max, "f0_qmin_hz": channel.f0_min,
-        "q_max": channel.q_max, "q_min": channel.q_min,
-        "zero_qmax": channel.zero_max, "zero_qmin": channel.zero_min, "line_zero_ratio": bias["line_iz"] / bias["line_i0_1"],
-        "bandpass_gain_qmax": channel.bandpass_gain_max, "bandpass_gain_qmin": channel.bandpass_gain_min,
-        "gain_qmax": channel.gain_max, "gain_qmin": channel.gain_min, "output_gain": channel.output_gain,
-        "copy_ratio": channel.copy_ratio, "envelope_tau_ms": tau * 1e3, "envelope_gain": envelope_gain,
-        "law_idle": channel.idle_ratio(), "law_top": float(law_iq.max()),
-        "noise_density_1khz_fa_rthz": float(np.interp(1e3, noise_frequency, noise_density)) * 1e15,
-        "biquad_thd_pct": dict(zip([f"{level:g}" for level in THD_LEVELS], total.tolist())),
-        "last_stage_thd_pct": dict(zip([f"{level:g}" for level in THD_LEVELS], last[3].tolist())),
-    }
-    for key, value in parameters.items():
-        if not isinstance(value, dict):
-            print(f"{key} = {value:.6g}")
-    peak, centre, width = channel.peak(channel.idle_ratio())
-    print(f"cf_hz = {centre:.5g}")
-    print(f"qmax_peak_db = {20 * np.log10(peak):.5g}")
-    print(f"qmax_bandwidth_hz = {width:.5g}")
-    print(f"noise_floor_pa = {floor * 1e12:.5g}")
-    print(f"thd_input_ua = {thd_input * 1e6:.5g}")
-    print(f"thd_input_capped = {int(capped)}")
-    print(f"dr_db = {dr_db:.5g}")
-    print(f"idle_q = {idle_q:.5g}")
-    print(f"q_zero_envelope = {q_zero:.5g}")
-    print(f"idle_q_error_pct = {100 * abs(idle_q / q_zero - 1):.5g}")
-
-    # response family, compression and THD curves
-    frequency = np.geomspace(100, 10e3, 401)
-    family = {str(q): (20 * np.log10(np.abs(channel.response(frequency, channel.ratio_for_q(q))))).tolist()
-              for q in range(1, 9)}
-    inputs = np.geomspace(1e-12, 3e-6, 60)
-    outputs = channel.compression(inputs, TONE_HZ)
-    thd_inputs = np.geomspace(1e-8, 3e-6, 40)
-    thd_curve = [channel.thd(a, TONE_HZ) for a in thd_inputs]
-    results.update({
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "ac_family": {"frequency_hz": frequency.tolist(), "gain_db": family},
-        "compression": {"input_a": inputs.tolist(), "output_a": outputs.tolist()},
-        "thd": {"input_a": thd_inputs.tolist(), "thd_percent": thd_curve},
-        "noise": {"frequency_hz": noise_frequency.tolist(), "density_a_rthz": noise_density.tolist()},
-        "noise_floor_a": floor, "thd_input_a": thd_input, "thd_input_capped": bool(capped), "dr_db": dr_db,
-        "idle_q": idle_q, "idle_ratio": idle_ratio, "parameters": parameters,
-        "channel": channel.parameters(),
-    })
-
-    # transistor runs of the whole channel
-    status = 0
-    try:
-        body, needed = channel_deck(figures["rest_v"])
-        figures = run_deck("channel", "Model: whole channel at Q-min and Q-max", body, needed)
-    except SimulationError as error:
-        print(f"error: {error}")
-        figures = {}
-        status = 1
-    for label in ("qmin", "qmax"):
-        key = f"channel_op_error_pct_{label}"
-        if key not in figures:
-            continue
-        print(f"{key} = {figures[key]:.5g}")
-        if figures[key] >= OPERATING_POINT_LIMIT_PCT:
-            print(f"model: the whole channel's operating point at {label} is not a solution, "
-                  f"no comparison printed")
-            continue
+    # The decks that need only the bias lines, or the biquad deck's rest voltage, run side by side.
+    with ThreadPoolExecutor(max_workers=4) as pool:
         try:
-            data = load(f"channel_{label}.raw", ["frequency", "i(vsense)"])
-            _, transistor_peak, transistor_width = measure.resonance(
-                np.real(data["frequency"]), data["i(vsense)"])
-        except MeasurementError as error:
+            bias_body, bias_needed = bias_deck()
+            bias = run_deck("bias", "Model: bias core line currents", bias_body, bias_needed)
+            for name in ("i0_1", "iz", "itail", "iofs"):
+                print(f"line_{name}_na = {bias['line_' + name] * 1e9:.5g}")
+            agc_run = pool.submit(run_deck, "agc", "Model: envelope detector and Q law", *agc_deck(bias))
+
+            body, needed = biquad_deck(bias)
+            figures = run_deck("biquad", "Model: splitter and lowpass biquad", body, needed)
+            rest = figures["rest_v"]
+            channel_run = pool.submit(run_deck, "channel", "Model: whole channel at Q-min and Q-max",
+                                      *channel_deck(rest))
+            output_run = pool.submit(run_deck, "output", "Model: biquad and output stage",
+                                     *output_deck(bias, rest))
+            noise_run = pool.submit(run_deck, "noise", "Model: splitter and bandpass biquad noise",
+                                    *noise_deck(bias, rest))
+            poles = biquad_parameters(figures)
+            second, third, fundamental, total = thd_parameters("tones.raw", ["i(vmu)", "i(vml)"],
+                                                               poles["qmin"]["at_tone"])
+
+            figures.update(output_run.result())
+            output_gain, copy_ratio, output_at_tone = output_parameters(figures)
+            last = thd_parameters("output_tones.raw", ["i(viout)"], output_at_tone)
+
+            figures.update(noise_run.result())
+            noise_frequency, noise_density = noise_parameters(figures)
+            fitted = bandpass_parameters(figures, poles)
+
+            agc_run.result()
+            drive, envelope, law_envelope, law_iq, tau, envelope_gain = agc_parameters(bias)
+        except (SimulationError, MeasurementError, OSError) as error:
             print(f"error: {error}")
+            return 1
+
+        channel = Channel(
+            r_max=1 / 8, r_min=1.0,
+            f0_max=poles["qmax"]["f0"], f0_min=poles["qmin"]["f0"],
+            q_max=poles["qmax"]["q"], q_min=poles["qmin"]["q"],
+            zero_max=fitted["bandpass_qmax"][1], zero_min=fitted["bandpass_qmin"][1],
+            bandpass_gain_max=fitted["bandpass_qmax"][0], bandpass_gain_min=fitted["bandpass_qmin"][0],
+            gain_max=poles["qmax"]["gain"], gain_min=poles["qmin"]["gain"],
+            output_gain=output_gain, copy_ratio=copy_ratio,
+            rectifier_input=drive, envelope_output=envelope,
+            law_envelope=law_envelope, law_ratio=law_iq, envelope_tau=tau,
+            noise_frequency=noise_frequency, noise_density=noise_density,
+            thd_input=np.array(THD_LEVELS), second_harmonic=second, third_harmonic=third,
+            fundamental_ratio=fundamental, last_second_harmonic=last[0], last_third_harmonic=last[1],
+            last_fundamental_ratio=last[2])
+
+        # model figures
+        try:
+            floor = channel.noise_floor(*NOISE_BAND)
+            capped = channel.thd(THD_SEARCH_TOP, TONE_HZ) < THD_LIMIT_PCT
+            if capped:
+                print(f"model: THD stays below {THD_LIMIT_PCT:g}% up to {THD_SEARCH_TOP:g} A, "
+                      "so the dynamic range is taken there and is a lower bound")
+                thd_input = THD_SEARCH_TOP
+            else:
+                thd_input = channel.thd_limit_input(THD_LIMIT_PCT, TONE_HZ, 1e-9, THD_SEARCH_TOP)
+            dr_db = dynamic_range_db(thd_input, floor)
+            idle_q, idle_ratio = channel.idle_q(*IDLE_BAND)
+            q_zero = channel.pole(channel.idle_ratio())[1]
+        except (MeasurementError, ValueError) as error:
+            print(f"error: {error}")
+            return 1
+
+        parameters = {
+            "f0_qmax_hz": channel.f0_max, "f0_qmin_hz": channel.f0_min,
+            "q_max": channel.q_max, "q_min": channel.q_min,
+            "zero_qmax": channel.zero_max, "zero_qmin": channel.zero_min, "line_zero_ratio": bias["line_iz"] / bias["line_i0_1"],
+            "bandpass_gain_qmax": channel.bandpass_gain_max, "bandpass_gain_qmin": channel.bandpass_gain_min,
+            "gain_qmax": channel.gain_max, "gain_qmin": channel.gain_min, "output_gain": channel.output_gain,
+            "copy_ratio": channel.copy_ratio, "envelope_tau_ms": tau * 1e3, "envelope_gain": envelope_gain,
+            "law_idle": channel.idle_ratio(), "law_top": float(law_iq.max()),
+            "noise_density_1khz_fa_rthz": float(np.interp(1e3, noise_frequency, noise_density)) * 1e15,
+            "biquad_thd_pct": dict(zip([f"{level:g}" for level in THD_LEVELS], total.tolist())),
+            "last_stage_thd_pct": dict(zip([f"{level:g}" for level in THD_LEVELS], last[3].tolist())),
+        }
+        for key, value in parameters.items():
+            if not isinstance(value, dict):
+                print(f"{key} = {value:.6g}")
+        peak, centre, width = channel.peak(channel.idle_ratio())
+        print(f"cf_hz = {centre:.5g}")
+        print(f"qmax_peak_db = {20 * np.log10(peak):.5g}")
+        print(f"qmax_bandwidth_hz = {width:.5g}")
+        print(f"noise_floor_pa = {floor * 1e12:.5g}")
+        print(f"thd_input_ua = {thd_input * 1e6:.5g}")
+        print(f"thd_input_capped = {int(capped)}")
+        print(f"dr_db = {dr_db:.5g}")
+        print(f"idle_q = {idle_q:.5g}")
+        print(f"q_zero_envelope = {q_zero:.5g}")
+        print(f"idle_q_error_pct = {100 * abs(idle_q / q_zero - 1):.5g}")
+
+        # response family, compression and THD curves
+        frequency = np.geomspace(100, 10e3, 401)
+        family = {str(q): (20 * np.log10(np.abs(channel.response(frequency, channel.ratio_for_q(q))))).tolist()
+                  for q in range(1, 9)}
+        inputs = np.geomspace(1e-12, 3e-6, 60)
+        outputs = channel.compression(inputs, TONE_HZ)
+        thd_inputs = np.geomspace(1e-8, 3e-6, 40)
+        thd_curve = [channel.thd(a, TONE_HZ) for a in thd_inputs]
+        results.update({
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "ac_family": {"frequency_hz": frequency.tolist(), "gain_db": family},
+            "compression": {"input_a": inputs.tolist(), "output_a": outputs.tolist()},
+            "thd": {"input_a": thd_inputs.tolist(), "thd_percent": thd_curve},
+            "noise": {"frequency_hz": noise_frequency.tolist(), "density_a_rthz": noise_density.tolist()},
+            "noise_floor_a": floor, "thd_input_a": thd_input, "thd_input_capped": bool(capped), "dr_db": dr_db,
+            "idle_q": idle_q, "idle_ratio": idle_ratio, "parameters": parameters,
+            "channel": channel.parameters(),
+        })
+
+        # transistor runs of the whole channel
+        status = 0
+        try:
+            figures = channel_run.result()
+        except SimulationError as error:
+            print(f"error: {error}")
+            figures = {}
             status = 1
-            continue
-        ratio = channel.law_ratio.max() if label == "qmin" else channel.idle_ratio()
-        model_peak, _, model_width = channel.peak(ratio)
-        error_db = 20 * np.log10(model_peak / transistor_peak)
-        if label == "qmin":
-            print(f"gain_error_db = {abs(error_db):.5g}")
-            results["gain_error_db"] = abs(error_db)
-        else:
-            print(f"qmax_gain_error_db = {abs(error_db):.5g}")
-            print(f"qmax_bandwidth_error_pct = {100 * abs(model_width / transistor_width - 1):.5g}")
-            results["qmax_gain_error_db"] = abs(error_db)
-        print(f"{label}_transistor_peak_db = {20 * np.log10(transistor_peak):.5g}")
-        print(f"{label}_model_peak_db = {20 * np.log10(model_peak):.5g}")
+        for label in ("qmin", "qmax"):
+            key = f"channel_op_error_pct_{label}"
+            if key not in figures:
+                continue
+            print(f"{key} = {figures[key]:.5g}")
+            if figures[key] >= OPERATING_POINT_LIMIT_PCT:
+                print(f"model: the whole channel's operating point at {label} is not a solution, "
+                      f"no comparison printed")
+                continue
+            try:
+                data = load(f"channel_{label}.raw", ["frequency", "i(vsense)"])
+                _, transistor_peak, transistor_width = measure.resonance(
+                    np.real(data["frequency"]), data["i(vsense)"])
+            except MeasurementError as error:
+                print(f"error: {error}")
+                status = 1
+                continue
+            ratio = channel.law_ratio.max() if label == "qmin" else channel.idle_ratio()
+            model_peak, _, model_width = channel.peak(ratio)
+            error_db = 20 * np.log10(model_peak / transistor_peak)
+            if label == "qmin":
+                print(f"gain_error_db = {abs(error_db):.5g}")
+                results["gain_error_db"] = abs(error_db)
+            else:
+                print(f"qmax_gain_error_db = {abs(error_db):.5g}")
+                print(f"qmax_bandwidth_error_pct = {100 * abs(model_width / transistor_width - 1):.5g}")
+                results["qmax_gain_error_db"] = abs(error_db)
+            print(f"{label}_transistor_peak_db = {20 * np.log10(transistor_peak):.5g}")
+            print(f"{label}_model_peak_db = {20 * np.log10(model_peak):.5g}")
 
     with open(os.path.join(folder(), "model.json"), "w") as handle:
         json.dump(results, handle, indent=1)

@@ -360,3 +360,10 @@ Each case below failed in the first cut or in the revised plan as first written.
      - None yet; a loss x_u x_l/30 cut it to 8-11%, but whole-channel runs stop or outlast
        their time-out (doc/notes/state-common-mode.md).
      - ``tone_qmax``
+   * - F28
+     - The .ac and .noise points came from a 25 ms transient in 1 us steps, unsettled in the
+       fourth biquad at tt (Q 5.96, spread 19.5%); thirty such runs led a CI run past 7200 s.
+     - high
+     - Newton iteration from a settled 45 ms transient's last point (``benches/settled.py``);
+       ff_hot still falls back (doc/notes/ci-time.md).
+     - ``ac_qmax``, ``noise_qmax``, ``idle``

@@ -1,6 +1,6 @@
 # Operating point of the whole channel
 
-With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a transient (`optran`) of 25 ms in 1 us steps, and they keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over the current that charges it, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
+With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a settled transient: `benches/settled.py` runs a plain transient of 45 ms from ngspice's default start and then Newton iteration from its last point as nodesets, and falls back to a transient for the operating point (`optran`) of 25 ms in 1 us steps where Newton iteration fails there, as at ff_hot (doc/notes/ci-time.md). They keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over the current that charges it, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
 
 ## Where Newton iteration fails
 Scratch decks at tt, each with a plain `op`, located the failure:
@@ -16,7 +16,7 @@ Scratch decks at tt, each with a plain `op`, located the failure:
 | Signal path alone, ideal bias | fails |
 | Whole channel with a fixed 0.86 V return in place of the servo, with or without the AGC loop | fails, every node NaN |
 
-Raising IQ to Q = 1 does not help, nor do gminsteps, srcsteps, itl1, gmin, rshunt or abstol down to 1e-15. The cascade of two integrators converges directly when Newton starts from a nodeset taken from a settled 60 ms transient of the same deck, and it also converges after dynamic gmin stepping with a nodeset on the first integrator's two state nodes alone. So there is no missing DC path or second state. Newton's first step from the default start leaves the basin of a translinear loop of wide devices running at nanoamps. The kit resistor's vmax warning in the bias reference is a symptom of that divergence, not its cause. Nodesets from a transient that was only 10 ms long did not make the whole channel converge, so the benches use the transient itself.
+Raising IQ to Q = 1 does not help, nor do gminsteps, srcsteps, itl1, gmin, rshunt or abstol down to 1e-15. The cascade of two integrators converges directly when Newton starts from a nodeset taken from a settled 60 ms transient of the same deck, and it also converges after dynamic gmin stepping with a nodeset on the first integrator's two state nodes alone. So there is no missing DC path or second state. Newton's first step from the default start leaves the basin of a translinear loop of wide devices running at nanoamps. The kit resistor's vmax warning in the bias reference is a symptom of that divergence, not its cause. Nodesets from a transient that was only 10 ms long did not make the whole channel converge. From a transient of 45 ms they do at tt and ss_cold, but not at ff_hot (doc/notes/ci-time.md).
 
 ## The measure
 The first op_error_pct compared only the channel currents of the IQ copy (PQU) and of the loss device (MBU). At a Newton solution of the two-integrator cascade it read 0.37% with the first integrator's spare copies on a 0.9 V sink, and 5.63% with their drains on VDD, as X1U and X1L are in the signal path. A spare copy with its drain on VDD and its gate on the state tunnels 7.5 pA into the state through both overlaps (PSP terminal current ige), against 132 pA of IQ copy. A whole-channel transient at tt settled to the same 5.6% and stayed there from 30 to 40 ms, so no fallback length could have passed the old measure. The benches now take the terminal currents of every device on the state node (the IQ copy's drain, both copies' gates, the clamp switch and the loss device's source and bulk). These close KCL to 0.04 pA at the Newton solution of the cascade.

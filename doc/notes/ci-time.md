@@ -1,0 +1,53 @@
+# CI time
+
+## Failure
+The CI run of commit 117636c did not finish within CI's 7200 s. That commit changed only documents after 0169a53, whose CI run had passed in 5621 s, so the run time was already within a third of the limit. A clean clone of 117636c run here with `.ci/run` (HOME empty, other simulations sharing the machine for part of the time) spent 9417 s in the channel configuration's spec check alone.
+
+The run folders of that clone give each bench's time, summed over its runs (seconds from the first to the last file of each run):
+
+| Bench | Runs | Sum of runs (s) |
+|---|---|---|
+| ac_qmax | 19 | 13001 |
+| tone_qmax | 9 | 11542 |
+| filt_biquad | 19 | 9387 |
+| tone_qmin | 13 | 7949 |
+| wake_burst | 6 | 5493 |
+| model | 3 | 4737 |
+| agc_step | 6 | 4450 |
+| ring_qmax | 3 | 3192 |
+| channel | 3 | 3138 |
+| all benches | | 69388 |
+
+## Causes
+- Thirty runs (ac_qmax with its sixteen mismatch samples, tone_qmax, noise_qmax and idle) took their operating point from ngspice's transient for the operating point (`optran`) of 25 ms in 1 us steps, about 25000 steps of the whole channel. That transient stops at the input servo with any step above 1 us (2, 1.5, 5 and 10 us were tried at tt, with and without a supply ramp, with gear and trap), so it cannot be made shorter by its step. One ac_qmax run took 459 s at tt alone on the machine and about 770 s in the CI run. At ss_cold the point after 25 ms is not a solution, and the second transient of 45 ms took that run to 1069 s alone and past its 30-minute time-out in the clone's CI run.
+- The model bench ran its six decks one after another (25 minutes at tt in the clone's run), and it runs once more for the planted capacitor fault after every row has run, so its whole time adds to the end of CI. At ff_hot it passed its 40-minute time-out.
+- Sign-off started the runs in the order of the rows, the locked rows first. The project's rows of its longest runs (wake_burst, tone_qmax, ring_qmax and filt_biquad's mismatch samples) stood at the end of `signoff/channel.toml`, so they started last and made the tail of the run.
+
+## Fix
+- `benches/settled.py` runs ac_qmax, noise_qmax and idle from a settled point in passes: a plain transient of 45 ms in steps of up to 5 us from ngspice's default start, its last point as nodesets, Newton iteration alone from there, and the deck's own control section with the same nodesets. A plain transient, unlike `optran`, takes 5 us steps here. Where Newton iteration fails (at ff_hot in every run so far) or the transient stops, the deck runs as before, from the 25 ms `optran` with its second transient at ss_cold.
+- The model bench runs its decks side by side where they do not need each other's results: the Q control's deck beside the biquad deck, then the output stage, noise and whole-channel decks together.
+- The rows of the longest runs stand first in `signoff/channel.toml`.
+
+## Runs
+Each figure below is from `signoff sim signoff/channel.toml BENCH --corner C --samples 0` on schematic netlists with the extracted bias core, on a machine shared with up to eight other runs; "before" is the committed deck of 117636c, the others are `benches/settled.py` with the settle named.
+
+| Bench, corner | Point | op_error_pct | Figures | Time |
+|---|---|---|---|---|
+| ac_qmax, tt, before | 25 ms `optran` | 0.456 | cf_hz 950.05, q_lp4 5.96, q_spread_pct 19.47 | 459 s, alone |
+| ac_qmax, tt, 45 ms settle | Newton from the settle | 0.0217 | cf_hz 948.99, q_lp4 6.67, q_spread_pct 8.24 | 285 s |
+| ac_qmax, ss_cold, before | 25 and 45 ms `optran` | 0.438 | cf_hz 810.76, q_spread_pct 14.89 | 1069 s, alone |
+| ac_qmax, ss_cold, 25 ms settle | Newton failed | | | |
+| ac_qmax, ss_cold, 45 ms settle | Newton from the settle | 0.0026 | cf_hz 811.44, q_spread_pct 11.24 | 353 s |
+| ac_qmax, ff_hot, before | 25 ms `optran` | 0.0039 | cf_hz 1003.3, Q 3.91 to 3.51, q_spread_pct 11.45 | 447 s, alone |
+| ac_qmax, ff_hot, 45 ms settle | Newton failed, then 25 ms `optran` | 0.0039 | the same as before | 1216 s |
+| ac_qmax, 16 samples at tt, 25 ms settle | Newton from the settle | | twelve read cf_hz 883.9 to 977.2 and q_spread_pct 8.3 to 18.7; four (2, 5, 6, 7) stopped with 'timestep too small' at the servo node about 38.5 us into the settling transient | |
+| ac_qmax, samples 1 to 10 at tt, 45 ms settle (run stopped there) | Newton from the settle, or 25 ms `optran` for 2, 5, 6, 7 | | cf_hz 900.4 to 973.7 for 1, 3, 4, 8, 9, 10; sample 2 stopped in the 25 ms `optran` too; 5, 6, 7 unfinished | |
+| noise_qmax, tt, before | 25 ms `optran` | 0.456 | in_rms_pa 6.57 | |
+| noise_qmax, tt, 45 ms settle | Newton from the settle | 0.0217 | in_rms_pa 6.38 | 285 s |
+| idle, tt, before | 25 ms `optran` | | power_uw 1.725 | |
+| idle, tt, 45 ms settle | Newton from the settle | | power_uw 1.742 | 329 s |
+| model, tt, decks side by side | | | the same decks and figures as before | 1090 s |
+
+The point by Newton iteration is a solution of every node, where the 25 ms `optran` point was a solution only as far as the judged state shows. At tt the fourth biquad's low-frequency gain there read 0.751 against 0.967 at the Newton point, so its Q of 5.96, and the spread of 19.5% that pending gave as a low Q of the fourth biquad, came from a point that had not settled.
+
+At ff_hot an earlier version of `benches/settled.py`, which continued the 25 ms settle by 20 ms from its last point (`tran ... uic`) when Newton iteration failed, reached a Newton point (op_error_pct 0.0030) that reads cf_hz 1084.7 and Q 3.17 to 3.00, and so did a scratch copy of its point deck with gmin at 1e-15 (through dynamic gmin stepping). That is far from the 25 ms `optran` point (1003.3 Hz, Q 3.91 to 3.51), which the judge also passes. Which of the two the channel rests at is not known; the benches keep the `optran` point at ff_hot, and the judge of one state does not tell them apart. The same continuation from its last point stopped at its first step at ss_cold ('timestep too small' at the servo node), so the settle is one transient of 45 ms.
