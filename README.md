@@ -59,7 +59,7 @@ The bias core is drawn and signed off on its own, and every channel bench simula
 - At ff_hot one biquad's Q-max is 3.5, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 63 dB for the same reason.
 - The headroom of the filter misses at every corner, and that of the AGC at ss_cold and ff_hot (doc/notes/agc-headroom.md).
 - The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
-- CI's run of 0169a53 took 5621 s and its run of 117636c did not finish within CI's 7200 s, against the 30-minute aim. The settled operating points, the model bench's decks side by side and the longest runs started first shorten it (doc/notes/ci-time.md); the time of a whole run with them is not measured in this document.
+- CI's run of 0169a53 took 5621 s and its run of 117636c did not finish within CI's 7200 s, against the 30-minute aim. The settled operating points, the model bench's decks side by side and the longest runs started first shortened the channel's spec check here from 9417 s to 8200 s; a whole `.ci/run` of 0a2c33d took 9426 s on this machine (doc/notes/ci-time.md).
 
 `make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.
 
