@@ -53,6 +53,6 @@ The point by Newton iteration is a solution of every node, where the 25 ms `optr
 At ff_hot an earlier version of `benches/settled.py`, which continued the 25 ms settle by 20 ms from its last point (`tran ... uic`) when Newton iteration failed, reached a Newton point (op_error_pct 0.0030) that reads cf_hz 1084.7 and Q 3.17 to 3.00, and so did a scratch copy of its point deck with gmin at 1e-15 (through dynamic gmin stepping). That is far from the 25 ms `optran` point (1003.3 Hz, Q 3.91 to 3.51), which the judge also passes. Which of the two the channel rests at is not known; the benches keep the `optran` point at ff_hot, and the judge of one state does not tell them apart. The same continuation from its last point stopped at its first step at ss_cold ('timestep too small' at the servo node), so the settle is one transient of 45 ms.
 
 ## Whole run with the fix
-A clean clone of 0a2c33d run here with `.ci/run` (HOME empty, nothing else running) spent 8200 s in the channel's spec check, against 9417 s for 117636c on a machine that was partly shared, and its runs summed to 62361 s against 69388 s. The largest sums were tone_qmax 11702 s (unchanged deck), ac_qmax 10097 s, filt_biquad 8280 s, tone_qmin 7004 s, wake_burst 5321 s and agc_step 4432 s. Ten of ac_qmax's nineteen runs took 300 to 500 s; its ff_hot run and the four samples whose settling transient stops took 730 to 1312 s through the fallback, and sample 2 stopped in the fallback too. The model bench finished at ff_hot (1905 s) where it had passed its time-out. The last runs to start were agc_step's 1 nA steps, whose rows stood later in the configuration, and they made a tail of about 15 minutes; their rows and the load-shifted tone_qmin row now stand with the long rows at the top, which no whole run has tried yet. The whole `.ci/run` took 9426 s here and exited 0 (bias_core SIGNOFF PASS, channel SIGNOFF OPEN), of which the planted faults took 1065 s after the spec check.
+A clean clone of 0a2c33d run here with `.ci/run` (HOME empty, nothing else running) spent 8200 s in the channel's spec check, against 9417 s for 117636c on a machine that was partly shared, and its runs summed to 62361 s against 69388 s. The largest sums were tone_qmax 11702 s (unchanged deck), ac_qmax 10097 s, filt_biquad 8280 s, tone_qmin 7004 s, wake_burst 5321 s and agc_step 4432 s. Ten of ac_qmax's nineteen runs took 300 to 500 s; its ff_hot run and the four samples whose settling transient stops took 730 to 1312 s through the fallback; samples 5, 6 and 7 gave values there, and sample 2 stopped in the fallback too. The fifteen samples that gave a value read 883.9 to 977.2 Hz. The model bench finished at ff_hot (1905 s) where it had passed its time-out. The last runs to start were agc_step's 1 nA steps, whose rows stood later in the configuration, and they made a tail of about 15 minutes; their rows and the load-shifted tone_qmin row now stand with the long rows at the top, which no whole run has tried yet. The whole `.ci/run` took 9426 s here and exited 0 (bias_core SIGNOFF PASS, channel SIGNOFF OPEN), of which the planted faults took 1065 s after the spec check.
 
 So the fix shortens CI by about a tenth here, not enough to hold it well inside 7200 s on a machine like this one. What remains is tone_qmax's nine runs of the 25 ms `optran` and a 30 ms tone, whose ss_cold and ff_hot points were not tried with the settled start, and the filter's sixteen mismatch samples, each of which repeats its 60 ms fallback transient seven times.
