@@ -7,8 +7,10 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all netlists rtl layout flow layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings sweep
+.PHONY: all netlists rtl layout flow layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings sweep points
 
 all: netlists rtl layout
 
@@ -81,6 +83,26 @@ agc-steps: all
 	  echo "A run with no overshoot_pct failed its measurement, and the reason follows it."; echo; \
 	  echo '```'; grep -E '^agc_step |measurement failed|had not finished|error' build/agc-steps.log; echo '```'; } > doc/agc-steps.md
 	@cat doc/agc-steps.md
+
+# settle the channel's rest points at every corner and store them for benches/settled.py, after a
+# change of the circuit; a corner where Newton iteration does not converge gets no point
+POINT_CORNERS := tt ss_cold ff_hot
+points: all
+	rm -rf build/points
+	@mkdir -p build
+	SETTLED_WRITE=1 signoff sim signoff/channel.toml ac_qmax --corner $(subst $(space),$(comma),$(POINT_CORNERS)) \
+	  --samples 0 -j 3 --out build/points/channel > build/points-channel.log 2>&1 & \
+	SETTLED_WRITE=1 signoff sim signoff/channel.toml tone_qmax --corner $(subst $(space),$(comma),$(POINT_CORNERS)) \
+	  --samples 0 --at tone_amp=3n -j 3 --out build/points/tone_qmax > build/points-tone_qmax.log 2>&1 & \
+	SETTLED_WRITE=1 signoff sim signoff/channel.toml filt_qmax --corner tt \
+	  --samples 0 --out build/points/filt_qmax > build/points-filt_qmax.log 2>&1; \
+	wait
+	@mkdir -p benches/points
+	@for point in channel tone_qmax filt_qmax; do for corner in $(POINT_CORNERS); do \
+	  file=$$(find build/points/$$point -path "*/$$corner*/point.nodeset" | head -n 1); \
+	  rm -f benches/points/$${point}_$$corner.nodeset; \
+	  if [ -n "$$file" ]; then cp $$file benches/points/$${point}_$$corner.nodeset; echo "stored $$point at $$corner"; \
+	  else echo "no point for $$point at $$corner"; fi; done; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -10,8 +10,8 @@ Quiescent power after wake-up, no input
 .control
 set num_threads=1
 
-* Start from the settled rest state, from benches/settled.py: a 45 ms transient settles the states
-* from ngspice's default start, and Newton iteration converges from its last point, set as nodesets.
+* Start from the settled rest state, from benches/settled.py: Newton iteration from the channel's
+* stored rest point, set as nodesets, or else a transient of 25 ms in 1 us steps from zero (optran).
 
 save i(vdda) i(vddd) v(vdda)
 tran 2u 8m 0 20u

@@ -7,13 +7,12 @@ Input-referred noise at Q-max, envelope at rest
 .control
 set num_threads=1
 
-* The operating point comes from benches/settled.py: a 45 ms transient settles the states from
-* ngspice's default start, and Newton iteration converges from its last point, set as nodesets.
-* Where Newton iteration fails there (at ff_hot), the point comes from a transient
-* of 25 ms in 1 us steps from zero (optran), because Newton iteration diverges from its default
-* start on any two integrators in cascade, and steps above 1 us stop at the servo node. At ss_cold
-* the states need about 42 ms to recover from that start, so an unsettled point gets a second
-* transient of 45 ms.
+* The operating point comes from benches/settled.py: Newton iteration from the channel's stored
+* rest point, set as nodesets. Where there is none (at ff_hot) or Newton iteration fails from it,
+* the point comes from a transient of 25 ms in 1 us steps from zero (optran), because Newton
+* iteration diverges from its default start on any two integrators in cascade, and steps above
+* 1 us stop at the servo node. At ss_cold the states need about 42 ms to recover from that start,
+* so an unsettled point gets a second transient of 45 ms.
 * CLAMP stays low, so the states run and the envelope rests at zero, which is the Q-max state.
 * The noise analysis makes its own operating point, so it runs first and the point is judged after it.
 

@@ -10,8 +10,9 @@ ikick return IIN dc 0 pwl(0 0 1m 0 1.01m 20n 1.2m 20n 1.21m 0)
 .control
 set num_threads=1
 * Start from a settled point, since the default 10 us fallback stops before the states settle.
-* Steps above 1 us stop at the servo node, and 45 ms covers the states' recovery at ss_cold.
-optran 0 0 0 1u 45m 0
+* It comes from benches/settled.py: Newton iteration from the channel's stored rest point, or else
+* a transient of 45 ms in 1 us steps from zero (optran), because steps above 1 us stop at the
+* servo node and 45 ms covers the states' recovery at ss_cold.
 save i(vsense)
 tran 2u 25m 0 2u
 write ring.raw i(vsense)

@@ -23,8 +23,9 @@ xagc VDDI 0 IENV CLAMP_A CLAMPB_A 0 0 0 0 ENV_OUT IBE ILPF I0C ITH ITAIL IOFS
 set num_threads=1
 
 * small-signal gain at the tone from the rest point
-* Newton iteration diverges on the filter, so the point comes from a 25 ms transient.
-optran 0 0 0 1u 25m 0
+* The rest point comes from benches/settled.py: Newton iteration from the stored point of this
+* circuit, or else a transient of 25 ms in 1 us steps from zero (optran), because Newton iteration
+* diverges on the filter from ngspice's default start.
 save i(vsense)
 ac lin 1 1097 1097
 let ac_gain_db = db(i(vsense))

@@ -114,7 +114,7 @@ that shows it.
        biquad give Q-max from 6.4 to 7.6 with no growing ring, and the channel rings down at
        rest at tt since its biquad outputs were cascoded. The channel rows are not yet measured
        over mismatch. Open, and listed.
-     - ``filt_biquad`` over 16 samples (``filter_q_max_mismatch``), ``ring_qmax``
+     - ``filt_qmax`` over 16 samples (``filter_q_max_mismatch``), ``ring_qmax``
    * - S2
      - Sound present during wake-up meets a clamped Q-max filter, and the overload bursts out
        when MUTE is released.
@@ -164,7 +164,7 @@ Each case below failed in the first cut or in the revised plan as first written.
        each biquad's output copy also needs a cascode, because the next biquad's input pin
        swings and fed back into its state gate (``doc/notes/interstage-feedback.md``). Open:
        the channel's operating point does not settle within a bench's time.
-     - ``filt_biquad`` over 16 samples (``filter_q_max_mismatch``), ``ring_qmax``
+     - ``filt_qmax`` over 16 samples (``filter_q_max_mismatch``), ``ring_qmax``
        (``channel_q_max``), ``ac_qmax`` (``biquad_q_spread``)
    * - F2
      - At ff_hot the lv nMOS mirror diodes of the signal path sat at 2 to 10 mV and copied
@@ -364,6 +364,7 @@ Each case below failed in the first cut or in the revised plan as first written.
      - The .ac and .noise points came from a 25 ms transient in 1 us steps, unsettled in the
        fourth biquad at tt (Q 5.96, spread 19.5%); thirty such runs led a CI run past 7200 s.
      - high
-     - Newton iteration from a settled 45 ms transient's last point (``benches/settled.py``);
-       ff_hot still falls back (doc/notes/ci-time.md).
-     - ``ac_qmax``, ``noise_qmax``, ``idle``
+     - Newton iteration from stored rest points (``make points``, ``benches/settled.py``),
+       also for the tone, ring and filter-mismatch runs; ff_hot still falls back
+       (doc/notes/ci-time.md).
+     - ``ac_qmax``, ``noise_qmax``, ``idle``, ``tone_qmax``, ``ring_qmax``, ``filt_qmax``

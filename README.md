@@ -50,7 +50,7 @@ The input-referred noise is an estimate from `.noise`, because ngspice has no pe
 
 ## Open items
 
-The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at every corner with 10 pF state capacitors (and at tt and ff_hot with 8.6 pF), judged by the net current into one state node. The .ac, .noise and idle benches reach it by Newton iteration from the last point of a 45 ms transient, and at ff_hot, where that fails, by a 25 ms transient in 1 us steps (doc/notes/channel-operating-point.md, doc/notes/ci-time.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
+The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at every corner with 10 pF state capacitors (and at tt and ff_hot with 8.6 pF), judged by the net current into one state node. The benches at rest and at Q-max reach it by Newton iteration from a stored rest point, and at ff_hot, where Newton iteration fails, by a 25 ms transient in 1 us steps (doc/notes/channel-operating-point.md, doc/notes/ci-time.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
 
 - At Q-max the output carries a DC as large as its fundamental for tones from 0.3 nA up, and at 3 and 30 nA the gain at the tone is 10 and 26 dB below the .ac gain at tt (signoff sim on the deck and schematic netlists of 2342868), because the common mode of every state follows the rectified signal with a DC gain of 16 and the unequal paths of the two halves turn it into output DC (`tone_qmax`, doc/notes/state-common-mode.md).
 - At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
@@ -61,7 +61,7 @@ The bias core is drawn and signed off on its own, and every channel bench simula
 - The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
 - CI's run of 0169a53 took 5621 s and its run of 117636c did not finish within CI's 7200 s, against the 30-minute aim. The settled operating points, the model bench's decks side by side and the longest runs started first shortened the channel's spec check here from 9417 s to 8200 s; a whole `.ci/run` of 0a2c33d took 9426 s on this machine (doc/notes/ci-time.md).
 
-`make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.
+`make points` settles the whole channel, the Q-max tone circuit and one biquad from ngspice's default start over 45 ms at each corner, and stores the Newton solution from there in `benches/points/` for `benches/settled.py`; it must run again after a change of the circuit, or those benches fall back to their slow start. `make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.
 
 ## Sign-off
 
@@ -88,7 +88,7 @@ The pins, the operating range and the wake-up behaviour are in `doc/datasheet.md
 | Levels above (SPICE) | `spice/bias_core.spice`, `spice/filter.spice`, `spice/agc.spice`, `spice/channel.spice` |
 | Layout | `layout/bias_core.py` draws ptat_ref and bias_mirrors from the kit's PCells into `build/gds/`; `layout/bias_core.png` is its picture |
 | Sequencer | `rtl/wake_sequencer.sv`, testbenches in `tb/`, stock ORFS flow in `flow/` (`make flow`, into `build/flow/`) |
-| Testbenches | `benches/*.sp`, one ngspice deck per figure, with `benches/fixture.spice`, `benches/ports.spice` and `benches/controls.spice`; `benches/settled.py` runs the .ac, .noise and idle decks from a settled operating point |
+| Testbenches | `benches/*.sp`, one ngspice deck per figure, with `benches/fixture.spice`, `benches/ports.spice` and `benches/controls.spice`; `benches/settled.py` runs the .ac, .noise, idle, Q-max tone, ring and filter-mismatch decks from the stored rest points in `benches/points/` |
 | Measurements | `ozgf/` (THD, noise integration, settling, drift, resonance, compression, step overshoot), tests in `tests/` |
 | Model | `ozgf/model.py`, its command bench `benches/model.py`, described in `doc/model.md` |
 | Configuration | `signoff/channel.toml`, which includes the locked `signoff/channel.limits.toml`, `signoff/bias_core.toml`, and `signoff/pending` |

@@ -1,6 +1,6 @@
 # Operating point of the whole channel
 
-With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The .ac and .noise benches therefore take their operating point from a settled transient: `benches/settled.py` runs a plain transient of 45 ms from ngspice's default start and then Newton iteration from its last point as nodesets, and falls back to a transient for the operating point (`optran`) of 25 ms in 1 us steps where Newton iteration fails there, as at ff_hot (doc/notes/ci-time.md). They keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over the current that charges it, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
+With the rebuilt integrators, the sinking bias lines and the sinking IQ copies joined in one netlist, Newton iteration, gmin stepping and source stepping all fail for the whole channel. The benches at rest and at Q-max therefore take their operating point by Newton iteration from a stored rest point: `make points` runs a plain transient of 45 ms from ngspice's default start and keeps the Newton solution from its last point in `benches/points/`, and `benches/settled.py` gives it to each run as nodesets. Where there is no stored point or Newton iteration fails from it, as at ff_hot, a run falls back to a transient for the operating point (`optran`) of 25 ms in 1 us steps (doc/notes/ci-time.md). They keep a sweep only when op_error_pct is below 2%. That figure is the net current into the third biquad's first upper state over the current that charges it, so it is zero at a true operating point and equals the state capacitor's current anywhere else.
 
 ## Where Newton iteration fails
 Scratch decks at tt, each with a plain `op`, located the failure:

@@ -55,4 +55,29 @@ At ff_hot an earlier version of `benches/settled.py`, which continued the 25 ms 
 ## Whole run with the fix
 A clean clone of 0a2c33d run here with `.ci/run` (HOME empty, nothing else running) spent 8200 s in the channel's spec check, against 9417 s for 117636c on a machine that was partly shared, and its runs summed to 62361 s against 69388 s. The largest sums were tone_qmax 11702 s (unchanged deck), ac_qmax 10097 s, filt_biquad 8280 s, tone_qmin 7004 s, wake_burst 5321 s and agc_step 4432 s. Ten of ac_qmax's nineteen runs took 300 to 500 s; its ff_hot run and the four samples whose settling transient stops took 730 to 1312 s through the fallback; samples 5, 6 and 7 gave values there, and sample 2 stopped in the fallback too. The fifteen samples that gave a value read 883.9 to 977.2 Hz. The model bench finished at ff_hot (1905 s) where it had passed its time-out. The last runs to start were agc_step's 1 nA steps, whose rows stood later in the configuration, and they made a tail of about 15 minutes; their rows and the load-shifted tone_qmin row now stand with the long rows at the top, which no whole run has tried yet. The whole `.ci/run` took 9426 s here and exited 0 (bias_core SIGNOFF PASS, channel SIGNOFF OPEN), of which the planted faults took 1065 s after the spec check.
 
-So the fix shortens CI by about a tenth here, not enough to hold it well inside 7200 s on a machine like this one. What remains is tone_qmax's nine runs of the 25 ms `optran` and a 30 ms tone, whose ss_cold and ff_hot points were not tried with the settled start, and the filter's sixteen mismatch samples, each of which repeats its 60 ms fallback transient seven times.
+So that fix shortened CI by about a tenth here, not enough to hold it well inside 7200 s on a machine like this one; CI's run of 65596a6 did not finish within 7200 s either. What remained was tone_qmax's nine runs of the 25 ms `optran` and a 30 ms tone, whose ss_cold and ff_hot points were not tried with the settled start, and the filter's sixteen mismatch samples, each of which repeats its 60 ms fallback transient seven times.
+
+## Second fix: stored rest points
+A run of the timed decks with a line per second of output (copies of the run folders of the clone of 0a2c33d, eight at once) showed where the time went. At tt tone_qmax spent 515 s in the 25 ms `optran` before its .ac, 474 s in a second one before its tone transient, because every analysis makes its own operating point, and 155 s in the 30 ms tone itself. ring_qmax spent 905 s in its 45 ms `optran` and 234 s in the ring. filt_biquad runs seven 60 ms `optran`s of one biquad, 18 to 71 s each, and its sixteen mismatch samples ran all seven although their rows read only the Q-max .ac and the ring. In ac_qmax's settled runs the 45 ms settle was 372 of 385 s.
+
+The settle does not need to run in every run. Newton iteration from the nominal tt point converges for a mismatch sample as well: sample 3 of ac_qmax, from the tt point of the clone's run, converged in 5 s and read Q within 0.02% of its own settled run. So:
+
+- `make points` settles each circuit once per corner, from ngspice's default start over 45 ms in steps of up to 5 us, and keeps the Newton solution from the last point in `benches/points/`: the channel at rest (ac_qmax, noise_qmax, idle and ring_qmax), the Q-max tone circuit of tone_qmax, and one biquad behind the splitter at tt (filt_qmax). Each file names the digest of the netlist and included files that it came from. At ff_hot Newton iteration fails from the settle, so there is no point there. It took 8 min 44 s here.
+- `benches/settled.py` gives a run the stored point of its corner (the nominal one for a mismatch sample) as nodesets and runs Newton iteration alone from it. Where that converges, the deck runs with the same nodesets, so each of its analyses starts there. Where it fails, or where there is no point, the deck runs from its own fallback `optran`, as before. A run from a netlist or include that differs from the stored digest says so in its log.
+- The filter's mismatch rows read the new deck filt_qmax, which keeps only the rest point, the Q-max .ac and the ring of filt_biquad; filt_biquad still gives every figure at the corners.
+- tone_qmax and ring_qmax run through `benches/settled.py`.
+
+An `optran` of 10 us in place of ngspice's failing Newton, gmin and source stepping (about 45 s of each plain-transient run) was tried on copies of two run folders and dropped: startup's I0 moved from 2.055 to 2.049 nA, and tone_qmin's fundamental from 456 to 176 nA at tt, so those benches depend on their start and keep it.
+
+Runs with the stored points (`signoff sim` on schematic netlists with the extracted bias core, on this machine with up to twelve simulations at once):
+
+| Bench | Runs | Figures | Wall time |
+|---|---|---|---|
+| ac_qmax, tt and 16 samples, -j 5 | 17 | cf_hz 949.02 at tt, 883.86 to 986.03 over the samples, every sample from the stored point; op_error_pct 0.0004 to 0.0196 | 41 s |
+| filt_qmax, tt and 16 samples, -j 3 | 17 | q_max 6.45 to 7.60, q_ring 6.28 to 8.69 | 79 s |
+| noise_qmax, tt | 1 | in_rms_pa 6.380 | 15 s |
+| idle, tt | 1 | power_uw 1.742 | 23 s |
+| tone_qmax, tt and ss_cold at 0.3, 3 and 30 nA | 6 | output_dc_pct 144.7, 63.8, 151.3 at tt and 914.9, 248.1, 10.3 at ss_cold | 147 to 197 s each |
+| ring_qmax, tt and ss_cold | 2 | q_max 24.2 at tt; a growing ring at ss_cold | 280 and 270 s |
+
+Sample 2 of ac_qmax, whose settling transient and fallback stopped with 'timestep too small' in the clone's run, gives a value from the stored point, so centre_frequency_mismatch is met over its sixteen samples.
