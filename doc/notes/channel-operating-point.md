@@ -79,7 +79,7 @@ The servo's return carried no current at that point, and VDDD drew 0.22 nA.
 ## Open
 With an operating point at every corner, the channel's own figures now show three misses. The centre frequency at Q-max is 949 Hz at tt and 811 Hz at ss_cold, below the specification's 822.75 Hz there, so the design sits about 10% below the 1060 Hz that the corner spread needs. The Q spread of the four biquads is 11.2% at ss_cold and 11.5% at ff_hot, and 8.2% at tt. At tt it read 19.5% at the 25 ms transient's point, where the fourth biquad had not settled (Q 5.96); at the settled Newton point that Q is 6.67 (doc/notes/ci-time.md).
 
-The ring-down bench now starts from a 45 ms transient in 1 us steps, because its former fallback of 10 us steps to 600 ms stopped at the servo node. From that start it reads a ring at 1011.8 Hz decaying at 131 /s at tt (q_max 24.3), 984.6 Hz decaying at 626 /s at ff_hot (q_max 4.97), and at ss_cold a ring at 922.1 Hz that grows at 99.5 /s (the post reports q_max 1e9), so the channel_q_max row misses at every corner (6 to 10) and the whole channel is unstable at rest at ss_cold. The .ac of the same channel gives each biquad a Q of 6.0 to 7.1 at tt from its own states, so the slow decay at tt and the growth at ss_cold come from a mode that those figures do not show, and it has not been traced yet.
+The ring-down bench started from a 45 ms transient in 1 us steps, because its former fallback of 10 us steps to 600 ms stopped at the servo node; it now starts from the stored rest point at tt and ss_cold, and still from that transient at ff_hot. From the 45 ms transient it read a ring at 1011.8 Hz decaying at 131 /s at tt (q_max 24.3; 24.2 from the stored point), 984.6 Hz decaying at 626 /s at ff_hot (q_max 4.97), and at ss_cold a ring at 922.1 Hz that grows at 99.5 /s (the post reports q_max 1e9), so the channel_q_max row misses at every corner (6 to 10) and the whole channel is unstable at rest at ss_cold. The .ac of the same channel gives each biquad a Q of 6.0 to 7.1 at tt from its own states, so the slow decay at tt and the growth at ss_cold come from a mode that those figures do not show, and it has not been traced yet.
 
 ## Known weakness of the judge
 When the 25 ms transient of the fallback itself fails, op_error_pct is NaN. The test for a second transient is then false, so no second transient runs, but the sweep is still refused because the test `op_error_pct < 2` is false as well. The judge's three lines stand twice in ac_qmax and twice in noise_qmax. Neither has been changed yet, because every change to these decks needs a run at each corner.
