@@ -56,7 +56,7 @@ The bias core is drawn and signed off on its own, and every channel bench simula
 - At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
 - The centre frequency is 810.8 Hz at ss_cold with 10 pF state capacitors. Smaller capacitors centre it but raise Q-min at ss_cold (doc/notes/centre-frequency-centring.md).
 - THD at the 1 uA tone at Q-min is 8.8% at tt. A biquad into its real load (the interstage cascode and the next biquad) makes four to five times the distortion that it makes into a fixed sink, mostly second harmonic (doc/notes/output-stage-distortion.md).
-- At ff_hot one biquad's Q-max is 3.5, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 63 dB for the same reason.
+- At ff_hot one biquad's Q-max is 3.61 on the schematic, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 66.1 dB for the same reason (both from the local CI run of 5dbc6cb).
 - The headroom of the filter misses at every corner, and that of the AGC at ss_cold and ff_hot (doc/notes/agc-headroom.md).
 - The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
 - CI's run of 0169a53 took 5621 s, and its runs of 117636c and 65596a6 did not finish within CI's 7200 s, against the 30-minute aim. Stored rest points for the Q-max benches and a deck of its own for the filter's mismatch samples took a whole `.ci/run` here from 9426 s (0a2c33d) to 6063 s (5dbc6cb), its channel spec check from 8200 s to 4890 s (doc/notes/ci-time.md).
