@@ -115,10 +115,14 @@ def release(args):
 
 def compression(args):
     amplitudes = []
-    for raw in (args.raw_low, args.raw_high):
+    for raw, stop in ((args.raw_low, args.low_stop), (args.raw_high, None)):
         vectors = load(raw, ["time", args.signal])
-        amplitudes.append(measure.tone_amplitude(
-            vectors["time"], vectors[args.signal], args.frequency, args.periods))
+        time, signal = vectors["time"], vectors[args.signal]
+        if stop is not None:
+            # the low tone ends where a step to the high tone starts within the same run
+            kept = time <= stop
+            time, signal = time[kept], signal[kept]
+        amplitudes.append(measure.tone_amplitude(time, signal, args.frequency, args.periods))
     report("out_low_na", amplitudes[0] * 1e9)
     report("gain_low_db", 20 * np.log10(amplitudes[0] / args.low))
     report("out_high_na", amplitudes[1] * 1e9)
@@ -235,6 +239,8 @@ def main(argv=None):
     command.add_argument("--high", type=float, required=True)
     command.add_argument("--frequency", type=float, required=True)
     command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--low-stop", type=float,
+                         help="end of the low tone in raw_low, where one run steps to the high tone")
     command.add_argument("--name", default="ratio")
     command.set_defaults(run=compression)
 

@@ -63,3 +63,22 @@ def test_gain_from_ngspice(ngspice_raw, capsys):
     assert post.main(["gain", str(raw), "v(c)", "--input", "0.1",
                       "--frequency", "1097", "--periods", "10"]) == 0
     assert figures(capsys.readouterr().out)["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_compression_from_one_run_with_a_step(ngspice_raw, capsys):
+    raw = ngspice_raw("tone_step.sp", "tone_step.raw")
+    step = 20 / 1097
+    assert post.main(["compression", str(raw), str(raw), "v(a)", "--low", "10e-9", "--high", "1e-6",
+                      "--frequency", "1097", "--periods", "10", "--low-stop", str(step)]) == 0
+    printed = figures(capsys.readouterr().out)
+    # 1 ohm: 10 mV and 100 mV; a 40 dB input change over a 20 dB output change
+    assert printed["out_low_na"] == pytest.approx(1e7, rel=1e-3)
+    assert printed["out_high_na"] == pytest.approx(1e8, rel=1e-3)
+    assert printed["ratio"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_compression_without_the_stop_reads_the_high_tone_twice(ngspice_raw, capsys):
+    raw = ngspice_raw("tone_step.sp", "tone_step.raw")
+    assert post.main(["compression", str(raw), str(raw), "v(a)", "--low", "10e-9", "--high", "1e-6",
+                      "--frequency", "1097", "--periods", "10"]) == 1
+    assert "did not grow" in capsys.readouterr().err
