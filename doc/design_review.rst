@@ -358,7 +358,7 @@ Each case below failed in the first cut or in the revised plan as first written.
        fundamental, 3 nA, tt).
      - high
      - None yet; a loss x_u x_l/30 cut it to 8-11%, but loud tones stop runs where a half
-       cuts off, and the loud burst reaches 9.7 (doc/notes/state-common-mode.md).
+       cuts off to femtoamps (doc/notes/state-common-mode.md).
      - ``tone_qmax``
    * - F28
      - The .ac and .noise points came from a 25 ms transient in 1 us steps, unsettled in the

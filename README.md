@@ -59,7 +59,7 @@ The bias core is drawn and signed off on its own, and every channel bench simula
 - At ff_hot one biquad's Q-max is 3.61 on the schematic, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 66.1 dB for the same reason (both from the local CI run of 5dbc6cb).
 - The headroom of the filter misses at every corner, and that of the AGC at ss_cold and ff_hot (doc/notes/agc-headroom.md).
 - The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
-- CI's run of 0169a53 took 5621 s, and its runs of 117636c and 65596a6 did not finish within CI's 7200 s, against the 30-minute aim. Stored rest points for the Q-max benches and a deck of its own for the filter's mismatch samples took a whole `.ci/run` here from 9426 s (0a2c33d) to 6063 s (5dbc6cb), its channel spec check from 8200 s to 4890 s (doc/notes/ci-time.md).
+- CI's run of 0169a53 took 5621 s, and its runs of 117636c and 65596a6 did not finish within CI's 7200 s, against the 30-minute aim. Stored rest points for the Q-max benches and a deck of its own for the filter's mismatch samples took a whole `.ci/run` here from 9426 s (0a2c33d) to 6063 s (5dbc6cb), its channel spec check from 8200 s to 4890 s; CI's run of 45190ea took 6247 s (doc/notes/ci-time.md).
 
 `make points` settles the whole channel, the Q-max tone circuit and one biquad from ngspice's default start over 45 ms at each corner, and stores the Newton solution from there in `benches/points/` for `benches/settled.py`; it must run again after a change of the circuit, or those benches fall back to their slow start. `make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.
 

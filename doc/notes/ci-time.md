@@ -85,4 +85,6 @@ Sample 2 of ac_qmax, whose settling transient and fallback stopped with 'timeste
 ## Whole run with the stored points
 A clean clone of 5dbc6cb run here with `.ci/run` (HOME empty; four simulations of an earlier check were stopped within its first minute, and nothing else ran after that) took 6063 s and exited 0: bias_core SIGNOFF PASS; channel SIGNOFF OPEN, 50 of 79 spec items passed, every failure on the pending list, faults 3 of 3 (1000 s). The channel's spec check took 4890 s against 8200 s for 0a2c33d, and its runs summed to 37820 s against 62361 s. The largest sums were now tone_qmin 6433 s (13 runs), wake_burst 5439 s, agc_step 5276 s, tone_qmax 4736 s (of which 3592 s in its three ff_hot runs, which still run two 25 ms `optran`s each), model 4042 s and channel 3073 s; ac_qmax's nineteen runs summed to 775 s (613 s of it at ff_hot), and filt_qmax's sixteen samples to 246 s. The figures of the changed benches are those of the runs above, and at ff_hot those of the fallback as before (cf_hz 1003.3, ring q_max 4.97).
 
+CI's own run of 45190ea (documents on top of 5dbc6cb) took 6247 s. A clean clone of eb95594, which changes only the compression deck among the benches (both tones in one run), run here the same way with nothing else running, took 3498 s and exited 0: bias_core SIGNOFF PASS; channel SIGNOFF OPEN, 50 of 79 spec items passed, every failure on the pending list, faults 3 of 3 (688 s). The channel's spec check took 2716 s and its runs summed to 21218 s. Every bench ran faster by about the same share: tone_qmin 3677 s for the same thirteen runs, agc_step 3046 s, wake_burst 2881 s, tone_qmax 2616 s, model 2223 s, channel 1749 s, compression 863 s for its one run. The change does not explain that; the machine's load or speed likely does, which was not checked.
+
 What is left is mostly real transients of the whole channel (tone_qmin, wake_burst, agc_step, channel, compression, model) and the fallback at ff_hot, where Newton iteration from the settle ends in NaN at every node.

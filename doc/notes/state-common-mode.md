@@ -105,21 +105,21 @@ The same cells (SXU and SXL of 2/0.5, PQU and PQL of 2.25/32) and judges were re
 | tone_qmax, 3 nA | fundamental, output DC, DC drift | 1398 nA, 7.6%, 0.41% | 50.3 nA, 64%, 4.1% |
 | tone_qmax | .ac gain, op_error_pct | 54.9 dB, 0.0021% | 35.1 dB, 0.58% |
 | tone_qmax, 30 nA | | 'timestep too small' at 4.30 ms | 87.6 nA, 151% |
-| tone_qmin, 1 uA | THD, output DC | 2.29%, 12.2% | 8.8%, 65% or more |
-| tone_qmin, load 0.27 V lower and 0.33 V higher | THD | 3.20% and 2.93% | 9.9% and 3.5% |
-| wake_burst | quiet burst ratio | 19.7 | 10 to 32 |
-| wake_burst | loud burst ratio | 'timestep too small' at 41.2 ms | met |
+| tone_qmin, 1 uA | THD, output DC, envelope drift | 2.29%, 12.2%, 4.1% | 15.7%, 278%, 309% |
+| tone_qmin, load 0.27 V lower and 0.33 V higher | THD | 3.20% and 2.93% | 17.0% and 9.78% |
+| wake_burst | quiet burst ratio | 19.7 | 21.9 |
+| wake_burst | loud burst ratio | 'timestep too small' at 41.2 ms | 7.62 |
 
-The committed column comes from this note's first table and from the pending list (CI run on 5feff67 for tone_qmin and wake_burst). At 0.3 nA the tone's gain, 57.4 dB, is 2.5 dB above the .ac gain at the same point, which was not run apart. The model's whole-channel deck, which stopped in the earlier runs, ran at tt in a scratch copy with the return at 0.8639 V: its points were 0.074% (Q-min) and 0.014% (Q-max) off the charge balance.
+The committed column comes from this note's first table for tone_qmax and from the local CI run of eb95594 (the commit that adds this section) for tone_qmin and wake_burst. In that run tone_qmin starts from ngspice's transient operating point; with attempt 5 its operating point converged, so the two columns of tone_qmin do not start alike. At 0.3 nA the tone's gain, 57.4 dB, is 2.5 dB above the .ac gain at the same point, which was not run apart. The model's whole-channel deck, which stopped in the earlier runs, ran at tt in a scratch copy with the return at 0.8639 V: its points were 0.074% (Q-min) and 0.014% (Q-max) off the charge balance.
 
 ### The stops
 
 - compression, 1 uA tone: the deck started the tone apart, with the envelope capacitor preset for 1 uA (0.2534 V below the supply). From there Newton iteration, gmin stepping and source stepping all failed, also with the stored point as nodesets and with abstol 1e-15. ngspice's transient operating point then left the Norton return at 0.012 V with the pin at 1.129 V, and the tone stopped at 38 us. With the preset for 10 nA (0.2181 V), dynamic gmin stepping from the stored point converged. The bench now runs both tones in one transient, the high one starting from the state that the low one leaves. With the committed cells at tt (`signoff sim`), that run gives a ratio of 2.56 and 18.5 dB at 10 nA, with the envelope still moving by 11.5% and 3.4% over the ten periods read.
 - The 1 uA tone from the stored rest point at Q-max, without a preset (scratch deck), stopped at 2.03 ms. In the last steps the fastest nodes were those of one integrator's lower re-split half (biquad 2, second integrator): the gate of its NRK and NRD diodes fell from 0.31 V to 0.08 V within about 3 us and then to about 1 mV, because with microamps of input difference the geometric-mean re-split leaves femtoamps in that half. With steps of at most 0.1 us the run went through that fall to 2.1 ms, and with abstol 1e-15 instead of ngspice's 1 pA it ran 4 ms without a stop. The committed cells ran the same deck past 24 ms.
 - tone_qmax at 30 nA stopped the same way, with the lower halves of biquad 4's second and biquad 2's first integrators falling in the last steps: at 4.30 ms with ngspice's abstol and at 9.96 ms with 1e-15 in the deck. With the Norton return held at a fixed 0.8246 V instead of the servo it stopped at 8.13 ms, with ngspice naming IIN, so the servo is not the cause. Which device's Newton iteration fails during the fall was not run apart.
-- wake_burst with abstol 1e-15 in its deck ran both tones: loud burst ratio 9.70 (release peak 6.47 uA, settled 667 nA) against a limit of 2, and quiet 19.7. The loud row is met with the committed cells, where the collapse of the gain at Q-max also holds down the release burst. With the collapse gone, the channel meets the loud tone at its full Q-max gain until the Q control acts.
+- wake_burst with abstol 1e-15 in its deck ran both tones: loud burst ratio 9.70 (release peak 6.47 uA, settled 667 nA) against a limit of 2, and quiet 19.7. With the committed cells the loud ratio is 7.62 at tt in the same CI run, so the loud burst was over its limit before; with the collapse of the gain gone, the channel meets the loud tone at its full Q-max gain until the Q control acts.
 - The compression deck as one run with the step (scratch deck with abstol 1e-15) gave a ratio of 5.52, 31.5 dB at 10 nA and 868 nA out at 1 uA, with the envelope steady within 10 ms of the step.
 
 ## Next
 
-The product loss remains the form to finish. Three things stand in its way. The fall of a cut-off half stops the whole-channel transients: abstol 1e-15, which the filter's own benches use already, removed two of the three stops, and the third (30 nA at Q-max) needs the failing device found. The loud burst after release needs a Q control that acts before the full Q-max gain reaches the output. The output DC that remains at Q-max, 7.6% to 10.8% against 5%, needs an output mirror whose diode and copy see the same drain voltage with the compliance of the present one. Until the rows hold, tone_qmax_output_dc and tone_qmax_settled stay in `signoff/pending`.
+The product loss remains the form to finish. Three things stand in its way. The fall of a cut-off half stops the whole-channel transients: abstol 1e-15, which the filter's own benches use already, removed two of the three stops, and the third (30 nA at Q-max) needs the failing device found. The loud burst after release, over its limit with the committed cells too, needs a Q control that acts before the full Q-max gain reaches the output. The output DC that remains at Q-max, 7.6% to 10.8% against 5%, needs an output mirror whose diode and copy see the same drain voltage with the compliance of the present one. Until the rows hold, tone_qmax_output_dc and tone_qmax_settled stay in `signoff/pending`.
