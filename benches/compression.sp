@@ -5,17 +5,16 @@ Compression from a 10 nA to a 1 uA peak tone at the centre frequency
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 
-* One run: the 10 nA tone for 77 periods (70.19 ms), then a second source in phase with it
-* lifts the tone to 1 uA for 44 periods (40.11 ms). The high tone thus starts from the channel
-* as the low tone left it, not from an operating point with the envelope preset for 1 uA,
-* where Newton iteration can fail and ngspice's transient operating point leaves the Norton
-* return far from the pin's level.
+* One run from the channel at rest: the 10 nA tone for 77 periods (70.19 ms), then a second
+* source in phase with it lifts the tone to 1 uA for 44 periods (40.11 ms), so the high tone
+* starts from the state that the low tone leaves.
 istep return IIN sin(0 {high_amp - tone_amp} {tone_freq} {77/tone_freq})
 
-* Start the envelope capacitor near its settled drop below the supply for the low tone
-* (read at tt), because at Q-min the loop gain is below one and the envelope would relax
-* with its corner. The step to the high tone is an attack, which is fast.
-.ic v(xdut.xagc.xlowpass.env_cap)={vdd - 0.2181}
+* The rest point comes from benches/settled.py: Newton iteration from the stored rest point of
+* the channel, which is a solution with the Norton return at the pin's own level. An envelope
+* preset (.ic) is not used, because with it Newton iteration, gmin stepping and source stepping
+* all fail, and ngspice's transient operating point then leaves the return at 0.01 V with the
+* pin at 1.13 V.
 
 .control
 set num_threads=1

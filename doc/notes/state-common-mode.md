@@ -114,7 +114,7 @@ The committed column comes from this note's first table for tone_qmax and from t
 
 ### The stops
 
-- compression, 1 uA tone: the deck started the tone apart, with the envelope capacitor preset for 1 uA (0.2534 V below the supply). From there Newton iteration, gmin stepping and source stepping all failed, also with the stored point as nodesets and with abstol 1e-15. ngspice's transient operating point then left the Norton return at 0.012 V with the pin at 1.129 V, and the tone stopped at 38 us. With the preset for 10 nA (0.2181 V), dynamic gmin stepping from the stored point converged. The bench now runs both tones in one transient, the high one starting from the state that the low one leaves. With the committed cells at tt (`signoff sim`), that run gives a ratio of 2.56 and 18.5 dB at 10 nA, with the envelope still moving by 11.5% and 3.4% over the ten periods read.
+- compression, 1 uA tone: the deck started the tone apart, with the envelope capacitor preset for 1 uA (0.2534 V below the supply). From there Newton iteration, gmin stepping and source stepping all failed, also with the stored point as nodesets and with abstol 1e-15. ngspice's transient operating point then left the Norton return at 0.012 V with the pin at 1.129 V, and the tone stopped at 38 us. With attempt 5's cells and the preset for 10 nA (0.2181 V), dynamic gmin stepping from the stored point converged. The bench now runs both tones in one transient, the high one starting from the state that the low one leaves. The low tone's preset for 10 nA fails the same way with the committed cells: the local CI run of eb95594 started from ngspice's transient operating point, with the return at 0.011 V and the pin at 1.129 V. The bench therefore starts from the channel's stored rest point, without a preset, through benches/settled.py. With the committed cells at tt (`signoff sim`), Newton iteration converged there (return and pin at 0.8633 V), and the run gives a ratio of 2.56 and 18.4 dB at 10 nA, with the envelope still moving by 1.9% and 3.9% over the ten periods read.
 - The 1 uA tone from the stored rest point at Q-max, without a preset (scratch deck), stopped at 2.03 ms. In the last steps the fastest nodes were those of one integrator's lower re-split half (biquad 2, second integrator): the gate of its NRK and NRD diodes fell from 0.31 V to 0.08 V within about 3 us and then to about 1 mV, because with microamps of input difference the geometric-mean re-split leaves femtoamps in that half. With steps of at most 0.1 us the run went through that fall to 2.1 ms, and with abstol 1e-15 instead of ngspice's 1 pA it ran 4 ms without a stop. The committed cells ran the same deck past 24 ms.
 - tone_qmax at 30 nA stopped the same way, with the lower halves of biquad 4's second and biquad 2's first integrators falling in the last steps: at 4.30 ms with ngspice's abstol and at 9.96 ms with 1e-15 in the deck. With the Norton return held at a fixed 0.8246 V instead of the servo it stopped at 8.13 ms, with ngspice naming IIN, so the servo is not the cause. Which device's Newton iteration fails during the fall was not run apart.
 - wake_burst with abstol 1e-15 in its deck ran both tones: loud burst ratio 9.70 (release peak 6.47 uA, settled 667 nA) against a limit of 2, and quiet 19.7. With the committed cells the loud ratio is 7.62 at tt in the same CI run, so the loud burst was over its limit before; with the collapse of the gain gone, the channel meets the loud tone at its full Q-max gain until the Q control acts.
