@@ -10,7 +10,7 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists rtl layout flow layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings sweep points
+.PHONY: all netlists rtl layout latchup flow layout-picture cf-temperature test pytest signoff pending agc-steps clean crossings sweep points
 
 all: netlists rtl layout
 
@@ -45,6 +45,10 @@ layout: build/gds/ptat_ref.gds
 
 build/gds/ptat_ref.gds build/gds/bias_mirrors.gds &: layout/bias_core.py
 	klayout -zz -rd out=build/gds -r layout/bias_core.py
+
+# judge every part of the drawn N+ Activ against the 20 um tie distance (LU.b)
+latchup: build/gds/ptat_ref.gds
+	klayout -b -rd gds="build/gds/ptat_ref.gds build/gds/bias_mirrors.gds" -r tools/latchup.py
 
 # redraw the committed picture of the bias core
 layout-picture:

@@ -112,6 +112,14 @@ def bank_stack():
     return strips
 
 
+# strips after which a substrate tie row runs across the bank, so that no part of the
+# 190 um strips lies over 20 um from a tie (LU.b): after the third turn of the IB slaves,
+# below the matched array and on both sides of the IZ stack (the rows below and above the
+# whole stack are drawn in draw_bank)
+TIE_AFTER = (27, 45, 70, 75)
+TIE_GAP = 1.4  # extra pitch for a 0.3 um tie row with 0.9 um to the strips on each side
+
+
 def draw_bank(layout):
     drawing = Drawing(layout, "bias_mirrors")
     box, via1 = drawing.box, drawing.via1
@@ -120,7 +128,8 @@ def draw_bank(layout):
     slave_length, cascode_length = 190.0, 20.0
     strips = bank_stack()
     count = len(strips)
-    bottom, top = 0.0, (count - 1) * pitch + width
+    ys = [k * pitch + TIE_GAP * sum(1 for after in TIE_AFTER if after < k) for k in range(count)]
+    bottom, top = 0.0, ys[-1] + width
 
     # set the columns, in um
     slave_drain = contact_right(slave_length)
@@ -142,7 +151,7 @@ def draw_bank(layout):
 
     cascode_rows = []
     for k, (kind, net) in enumerate(strips):
-        y = bottom + k * pitch
+        y = bottom + ys[k]
         middle = y + width / 2
         drawing.device("nmos", 0.0, y, w="0.3u", l=f"{slave_length:g}u", ng="1")
 
@@ -173,7 +182,7 @@ def draw_bank(layout):
 
     # draw the cascode strips and land their drains
     for k, line in cascode_rows:
-        y = bottom + k * pitch
+        y = bottom + ys[k]
         middle = y + width / 2
         drawing.device("nmos", cascode_x, y, w="0.3u", l=f"{cascode_length:g}u", ng="1")
         box("Metal1", cascode_drain[0], middle - 0.13, line_bus[line], middle + 0.13)
@@ -181,7 +190,7 @@ def draw_bank(layout):
 
     # tie each dummy's gate, source and drain to VSS through a rail outside the array
     for k, side in ((0, -1), (count - 1, 1)):
-        y = bottom + k * pitch
+        y = bottom + ys[k]
         edge = y + width if side > 0 else y
         rail = edge + side * 0.65
         box("GatPoly", 10.0, edge, 10.3, rail + side * 0.15)
@@ -190,15 +199,16 @@ def draw_bank(layout):
         box("Metal1", slave_drain[0], min(edge, rail), slave_drain[1], max(edge, rail))
 
     # join the gates of the slaves (NBANK) and of the cascodes (NCASB) with poly spines
-    first, last = bottom + pitch, bottom + (count - 2) * pitch
+    first, last = bottom + ys[1], bottom + ys[count - 2]
     spine = slave_length / 2 + POLY_START
     box("GatPoly", spine - 0.5, first, spine + 0.5, last + width)
     cascode_spine = cascode_x + POLY_START + cascode_length / 2
-    low = bottom + min(k for k, _ in cascode_rows) * pitch
-    high = bottom + max(k for k, _ in cascode_rows) * pitch
+    low = bottom + ys[min(k for k, _ in cascode_rows)]
+    high = bottom + ys[max(k for k, _ in cascode_rows)]
     box("GatPoly", cascode_spine - 0.5, low, cascode_spine + 0.5, high + width)
     for k in range(1, count - 2, 6):
-        gap = bottom + k * pitch + width + (pitch - width) / 2
+        assert k not in TIE_AFTER, "a spine contact would land on a tie row"
+        gap = bottom + ys[k] + width + (pitch - width) / 2
         drawing.poly_contact(spine, gap)
         via1(spine, gap)
         if low < gap < high:
@@ -207,7 +217,7 @@ def draw_bank(layout):
 
     # give each inner node of the IZ stack a 2 x 2 um MIM to VSS above the array
     zero = [k for k, (kind, _) in enumerate(strips) if kind == "zero"]
-    gap = bottom + zero[0] * pitch + width + (pitch - width) / 2
+    gap = bottom + ys[zero[0]] + width + (pitch - width) / 2
     links = [(slave_drain[0] + 0.08, 180.0, -1), (CONTACT_LEFT[0] + 0.08, -8.0, -1),
              (slave_drain[0] + 0.08, 180.0, 1), (CONTACT_LEFT[0] + 0.08, -8.0, 1)]
     for node, (link, centre, side) in enumerate(links):
@@ -250,9 +260,6 @@ def draw_bank(layout):
     box("Metal1", drain[0], branch + 2.37, cascode_spine, branch + 2.63)
     via1(cascode_spine, branch + 2.5)
     drawing.vwire("Metal2", cascode_spine, low, branch + 10.2, 0.4)
-    # tie the substrate under the cascode bias device
-    drawing.device("ptap1", 120.0, top + 1.6, w="20u", l="1.5u")
-    box("Metal1", 120.0, top + 0.7, 121.0, top + 1.8)
 
     # add the power-down switch on NCASB
     switch_x = 214.0
@@ -294,6 +301,18 @@ def draw_bank(layout):
     box("GatPoly", copy_x - 0.65, copy_y - 0.6, copy_x + polys[-1][1], copy_y - 0.3)
     drawing.poly_contact(copy_x - 0.5, copy_y - 0.45)
     gate_x, gate_y = copy_x - 0.5, copy_y - 0.45
+
+    # run tie rows across the bank between the side ties, below it, inside it and above it
+    # (the top row also ties the cascode bias device), with the Activ broken under each
+    # poly spine and the Metal1 unbroken over it
+    rows = [bottom - 1.6] + [bottom + ys[k] + width + 0.9 for k in TIE_AFTER] + [top + 1.4]
+    spines = [(spine, first, last + width), (cascode_spine, low, high + width)]
+    for row in rows:
+        cuts = sorted(x for x, start, end in spines if start < row < end)
+        edges = [left_tap + 1.0] + [v for x in cuts for v in (x - 0.8, x + 0.8)] + [right_tap]
+        for x1, x2 in zip(edges[::2], edges[1::2]):
+            drawing.device("ptap1", x1, row, w=f"{x2 - x1:.2f}u", l="0.3u")
+        box("Metal1", left_tap + 0.5, row + 0.02, right_tap + 0.5, row + 0.28)
 
     # label the ports at the top edge
     edge = copy_y + 12.0
@@ -376,6 +395,13 @@ class Column:
             self.y = y + top + 1.8
         return right
 
+    def tie(self, length):
+        """A substrate tie row from the left side tie across a device of this length (LU.b)."""
+        row = self.y + 0.4
+        self.drawing.device("ptap1", -5.0, row, w=f"{length + 5.6:.2f}u", l="0.3u")
+        self.drawing.box("Metal1", -5.5, row + 0.02, length + 0.6, row + 0.28)
+        self.y = row + 0.9
+
 
 def draw_reference(layout):
     drawing = Drawing(layout, "ptat_ref")
@@ -385,12 +411,18 @@ def draw_reference(layout):
     column = Column(drawing, nets, 166.0)
     mos = column.mos
 
-    # stack the nMOS mirror, M3 and M4 interleaved, with their cascodes
+    # stack the nMOS mirror, M3 and M4 interleaved, with their cascodes, a tie row on each
+    # side of every long device, so that no part of them lies over 20 um from a tie (LU.b)
+    column.tie(160.0)
     for name in ("M4", "M3", "M3", "M4"):
         mos("nmos", 5.0, 160.0, 1, "VSS", "NBIAS" if name == "M4" else "N3", "NBIAS")
+        column.tie(160.0)
     mos("nmos", 5.0, 80.0, 1, "NBIAS", "NCAS", "NCAS")
+    column.tie(80.0)
     mos("nmos", 5.0, 80.0, 1, "N3", "PBIAS", "NCAS")
+    column.tie(80.0)
     mos("nmos", 0.5, 80.0, 1, "VSS", "SENSE", "NBIAS")
+    column.tie(80.0)
     mos("nmos", 0.15, 0.13, 1, "VSS", "NCAS", "ENB_A")
     mos("nmos", 0.15, 0.13, 1, "VSS", "SENSE", "ENB_A")
     mos("nmos", 0.5, 2.0, 1, "VSS", "OKB", "SENSE")

@@ -86,7 +86,7 @@ The pins, the operating range and the wake-up behaviour are in `doc/datasheet.md
 |---|---|
 | Leaf cells (xschem) | `xschem/ptat_ref.sch`, `bias_mirrors.sch`, `pd_switch.sch`, `seq_switch.sch`, `gms_split.sch`, `cab_integrator.sch`, `pair_scaler.sch`, `out_stage.sch`, `env_rectifier.sch`, `env_lpf.sch`, `q_control.sch` |
 | Levels above (SPICE) | `spice/bias_core.spice`, `spice/filter.spice`, `spice/agc.spice`, `spice/channel.spice` |
-| Layout | `layout/bias_core.py` draws ptat_ref and bias_mirrors from the kit's PCells into `build/gds/`; `layout/bias_core.png` is its picture |
+| Layout | `layout/bias_core.py` draws ptat_ref and bias_mirrors from the kit's PCells into `build/gds/`; `layout/bias_core.png` is its picture; `tools/latchup.py` (`make latchup`) judges every part of their N+ Activ against the kit's 20 µm tie distance (LU.b), which the kit's deck judges by whole polygons |
 | Sequencer | `rtl/wake_sequencer.sv`, testbenches in `tb/`, stock ORFS flow in `flow/` (`make flow`, into `build/flow/`) |
 | Testbenches | `benches/*.sp`, one ngspice deck per figure, with `benches/fixture.spice`, `benches/ports.spice` and `benches/controls.spice`; `benches/settled.py` runs the .ac, .noise, idle, Q-max tone, ring and filter-mismatch decks from the stored rest points in `benches/points/` |
 | Measurements | `ozgf/` (THD, noise integration, settling, drift, resonance, compression, step overshoot), tests in `tests/` |

@@ -70,7 +70,7 @@ The input-referred noise is an estimate from `.noise`, because ngspice has no pe
 
 ## Curves
 
-The curves are drawn by `tools/datasheet.py` from the run named above. A curve that the run could not give is listed below with its reason.
+The curves are drawn by `tools/datasheet.py` from the run named above, except the bias core layout, which `make layout-picture` draws from `layout/bias_core.py`. A curve that the run could not give is listed below with its reason.
 
 <!-- begin missing: written by tools/datasheet.py -->
 <!-- end missing -->

@@ -37,9 +37,9 @@ The level above, `bias_core` in `spice/bias_core.spice`, keeps the port list tha
 
 ## Layout
 
-`ptat_ref` (183 × 310 µm) is one column of devices. Each device has its source bar above it, its drain bar below it and its gate contact at its left end, and every terminal reaches its net's Metal2 track on the right through Metal3. The long nMOS mirror is at the bottom, with M3 and M4 interleaved as M4 M3 M3 M4, then the small nMOS, the pMOS devices each in its own n-well with ties on both sides, R1 and C1 at the top. A substrate tie runs along the left edge of the nMOS part.
+`ptat_ref` (183 × 320 µm) is one column of devices. Each device has its source bar above it, its drain bar below it and its gate contact at its left end, and every terminal reaches its net's Metal2 track on the right through Metal3. The long nMOS mirror is at the bottom, with M3 and M4 interleaved as M4 M3 M3 M4, then the small nMOS, the pMOS devices each in its own n-well with ties on both sides, R1 and C1 at the top. A substrate tie runs along the left edge of the nMOS part, and a tie row leaves it across the column below the mirror and above each nMOS device of 80 µm or longer, so that no part of their N+ Activ lies more than 20 µm from a tie (the kit's rule LU.b).
 
-`bias_mirrors` (242 × 133 µm) is one stack of 102 horizontal strips at a pitch of 1 µm, slaves on the left (L = 190 µm) and cascodes on the right (L = 20 µm), with a poly spine down the middle of each part for NBANK and NCASB. Sources land on the substrate tie at the left edge. Slave drains go straight to their own cascode, except the master, whose drains go to the NBANK bus, and the tail slave, whose drains go to a bus that feeds its 16 cascodes. The cascode drains land on 16 Metal2 line buses at the right, which end at the top edge with the port labels. The master branch and the power-down switch are drawn above the stack.
+`bias_mirrors` (242 × 139 µm) is one stack of 102 horizontal strips at a pitch of 1 µm, slaves on the left (L = 190 µm) and cascodes on the right (L = 20 µm), with a poly spine down the middle of each part for NBANK and NCASB. Sources land on the substrate tie at the left edge. Slave drains go straight to their own cascode, except the master, whose drains go to the NBANK bus, and the tail slave, whose drains go to a bus that feeds its 16 cascodes. The cascode drains land on 16 Metal2 line buses at the right, which end at the top edge with the port labels. The master branch and the power-down switch are drawn above the stack. Six substrate tie rows run across the stack between the ties at the left and right edges: below it, above it (where the row also ties the master branch), after the third round of IB slaves, below the matched array and on both sides of the IZ stack, each in a gap widened by 1.4 µm. Their Activ breaks under each poly spine, and their Metal1 runs over it. No part of a strip then lies more than 20 µm from a tie (LU.b).
 
 The bottom 45 strips are the IB slaves, five rounds of the nine lines in alternating order. The 55 strips above them are the matched array, mirror-symmetric about the IZ stack at its centre:
 
@@ -52,6 +52,8 @@ M is a master finger and T a finger of the tail slave. Every I0 line, the tail s
 ## Rebuilding
 
 `make` draws both cells into `build/gds/` (KLayout's `-zz` mode, with `KLAYOUT_PATH` on the kit's klayout folder) after netlisting the schematics. `make layout-picture` redraws `layout/bias_core.png`. `signoff run signoff/bias_core.toml` checks DRC, LVS and extraction of both cells, simulates `bias_dc` on them at tt, ss_cold and ff_hot, and plants the missing-via fault (`tests/faults/bank_missing_via.patch`), which LVS catches.
+
+The kit's LU.b rule judges a whole N+ Activ polygon, which passes when any part of it comes near a tie, so a 190 µm strip tied at one end passes it. `make latchup` (`tools/latchup.py`, run in `make test` through `tests/test_latchup.py`) judges every part of N+ Activ outside NWell instead, against contacted pSD ties sized by an octagon that stays within 20 µm. It prints each part left over and fails on any.
 
 Whenever `ptat_ref.sch` or `bias_mirrors.sch` changes, the script must change with it, and `signoff extract signoff/bias_core.toml` shows in seconds whether the two still match. LVS merges parallel fingers, so a schematic device of n fingers may be drawn as n strips, but it does not merge series pairs, so every finger pair of a slave and its cascode is its own pair of devices in the bank's schematic.
 
