@@ -1,4 +1,4 @@
-"""The latch-up tie distance (LU.b, point by point) of the drawn bias core, and of two case strips."""
+"""The latch-up tie distance (LU.b, point by point) of the drawn bias core, and of three case layouts."""
 
 import shutil
 import subprocess
@@ -46,6 +46,12 @@ def test_strip_tied_at_both_ends_passes(tmp_path):
     run = judge(strip(tmp_path, "both"))
     assert run.returncode == 0, run.stdout
     assert "strip: 0 parts" in run.stdout
+
+
+def test_square_beyond_a_tie_corner_is_flagged(tmp_path):
+    run = judge(strip(tmp_path, "diagonal"))
+    assert run.returncode == 1
+    assert "strip: 1 parts" in run.stdout
 
 
 def test_missing_file_fails(tmp_path):

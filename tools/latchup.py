@@ -5,16 +5,17 @@
 # The kit's rule LU.b allows no portion of N+Activ in the p-substrate farther than 20 um
 # from a pSD tie. The kit's deck judges whole polygons (a strip that touches the sized tie
 # passes along all its length), so this script judges every portion: it sizes each tie by
-# an octagon whose edges lie 18.48 um out (20 um cos 22.5 deg, so every vertex stays within
-# 20 um) and reports each part of N+Activ left uncovered. It may flag a portion up to 8%
-# closer than 20 um, and never passes one farther. Exit 1 on any uncovered part, on an
-# unreadable file or on a cell without N+Activ.
+# an octagon whose edges lie 18.47 um out (KLayout's size mode 1; its vertices lie at
+# 18.47 um / cos 22.5 deg = 19.99 um) and reports each part of N+Activ left uncovered. It
+# may flag a portion up to 8% closer than 20 um, and never passes one farther. Exit 1 on
+# any uncovered part, on an unreadable file or on a cell without N+Activ.
 
 import sys
 import pya
 
 LIMIT_UM = 20.0
-REACH_UM = 18.48  # octagon edge distance whose vertices lie at 20 um
+REACH_UM = 18.47  # octagon edge distance whose vertices lie within 20 um
+OCTAGON = 1  # KLayout's size mode that cuts each corner at 45 degrees (mode 2 keeps right angles square)
 
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 
@@ -38,7 +39,7 @@ def judge(path):
     if n_active.is_empty():
         print(f"{cell.name}: no N+Activ outside NWell")
         return False
-    covered = ties.sized(round(REACH_UM / dbu), 2)
+    covered = ties.sized(round(REACH_UM / dbu), OCTAGON)
     loose = (n_active - covered).merged()
     markers = sorted((round(p.bbox().center().x * dbu, 2), round(p.bbox().center().y * dbu, 2))
                      for p in loose.each())
