@@ -117,7 +117,8 @@ def bank_stack():
 # below the matched array and on both sides of the IZ stack (the rows below and above the
 # whole stack are drawn in draw_bank)
 TIE_AFTER = (27, 45, 70, 75)
-TIE_GAP = 1.4  # extra pitch for a 0.3 um tie row with 0.9 um to the strips on each side
+TIE_WIDTH = 0.3  # the narrowest ptap1 that holds one contact
+TIE_GAP = 1.4  # extra pitch for a tie row with 0.9 um to the strips on each side
 
 
 def draw_bank(layout):
@@ -305,14 +306,15 @@ def draw_bank(layout):
     # run tie rows across the bank between the side ties, below it, inside it and above it
     # (the top row also ties the cascode bias device), with the Activ broken under each
     # poly spine and the Metal1 unbroken over it
-    rows = [bottom - 1.6] + [bottom + ys[k] + width + 0.9 for k in TIE_AFTER] + [top + 1.4]
+    clearance = (pitch - width + TIE_GAP - TIE_WIDTH) / 2
+    rows = [bottom - 1.6] + [bottom + ys[k] + width + clearance for k in TIE_AFTER] + [top + 1.4]
     spines = [(spine, first, last + width), (cascode_spine, low, high + width)]
     for row in rows:
         cuts = sorted(x for x, start, end in spines if start < row < end)
         edges = [left_tap + 1.0] + [v for x in cuts for v in (x - 0.8, x + 0.8)] + [right_tap]
         for x1, x2 in zip(edges[::2], edges[1::2]):
-            drawing.device("ptap1", x1, row, w=f"{x2 - x1:.2f}u", l="0.3u")
-        box("Metal1", left_tap + 0.5, row + 0.02, right_tap + 0.5, row + 0.28)
+            drawing.device("ptap1", x1, row, w=f"{x2 - x1:.2f}u", l=f"{TIE_WIDTH:g}u")
+        box("Metal1", left_tap + 0.5, row + 0.02, right_tap + 0.5, row + TIE_WIDTH - 0.02)
 
     # label the ports at the top edge
     edge = copy_y + 12.0
@@ -334,6 +336,9 @@ def draw_bank(layout):
     via1(left_tap + 0.5, bottom - 2.0)
     via1(right_tap + 0.5, bottom - 2.0)
     return drawing.cell
+
+REFERENCE_TIE_X = -6.0  # left edge of the substrate tie along the reference's nMOS part
+
 
 class Column:
     """Devices stacked upwards, each terminal taken by Metal3 to its net's Metal2 track."""
@@ -398,8 +403,9 @@ class Column:
     def tie(self, length):
         """A substrate tie row from the left side tie across a device of this length (LU.b)."""
         row = self.y + 0.4
-        self.drawing.device("ptap1", -5.0, row, w=f"{length + 5.6:.2f}u", l="0.3u")
-        self.drawing.box("Metal1", -5.5, row + 0.02, length + 0.6, row + 0.28)
+        start = REFERENCE_TIE_X + 1.0  # the side tie's right edge
+        self.drawing.device("ptap1", start, row, w=f"{length + 0.6 - start:.2f}u", l=f"{TIE_WIDTH:g}u")
+        self.drawing.box("Metal1", start - 0.5, row + 0.02, length + 0.6, row + TIE_WIDTH - 0.02)
         self.y = row + 0.9
 
 
@@ -465,9 +471,9 @@ def draw_reference(layout):
     top = y + 12.0
 
     # tie the substrate down the left side, joined to the VSS track below
-    drawing.device("ptap1", -6.0, -2.0, w="1u", l=f"{nmos_top + 2.0:.2f}u")
-    drawing.via1(-5.5, -1.5)
-    drawing.hwire("Metal2", -5.5, column.track["VSS"], -1.5, 0.4)
+    drawing.device("ptap1", REFERENCE_TIE_X, -2.0, w="1u", l=f"{nmos_top + 2.0:.2f}u")
+    drawing.via1(REFERENCE_TIE_X + 0.5, -1.5)
+    drawing.hwire("Metal2", REFERENCE_TIE_X + 0.5, column.track["VSS"], -1.5, 0.4)
 
     # run the tracks and label the ports
     for net, x in column.track.items():
