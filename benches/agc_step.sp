@@ -14,6 +14,9 @@ AGC step response for a 20 dB step of the centre-frequency tone
 * the step adds nine times the tone, in phase, after 44 whole periods (40.1 ms)
 istep return IIN dc 0 sin(0 {9 * tone_amp} {tone_freq} {step_periods / tone_freq})
 
+
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 

@@ -33,6 +33,9 @@ xbuf_clamp CLAMP clamp_bridge VDDS 0 sg13g2_buf_1
 xbuf_mute MUTE mute_bridge VDDS 0 sg13g2_buf_1
 xbuf_ready READY ready_bridge VDDS 0 sg13g2_buf_1
 
+
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 

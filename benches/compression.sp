@@ -16,6 +16,9 @@ istep return IIN sin(0 {high_amp - tone_amp} {tone_freq} {77/tone_freq})
 * all fail, and ngspice's transient operating point then leaves the return at 0.01 V with the
 * pin at 1.13 V.
 
+
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 save i(vsense) @n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids] @n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids]

@@ -61,8 +61,11 @@ set restv = $&vr
 alter vrest dc = $restv
 echo rest_v = $restv
 
-* judge the point: at rest the first upper state draws exactly its loss current
-let op_error_pct = 100*abs(@n.xb.x1.xmbu.nsg13_lv_pmos[ids]/@n.xb.x1.xpqu.nsg13_lv_pmos[ids] - 1)
+* judge the point by the net current into the first upper state: IQ copy, product-loss source
+* and gate, the copies' gates and the clamp switch against the loss device, all pointing in
+let charge = @n.xb.x1.xpqu.nsg13_lv_pmos[ide] + @n.xb.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xb.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xb.x1.xsw.nsg13_lv_pmos[ide] + @n.xb.x1.xsxu.nsg13_lv_pmos[ide] + @n.xb.x1.xsxl.nsg13_lv_pmos[ige]
+let loss = -(@n.xb.x1.xmbu.nsg13_lv_pmos[ise] + @n.xb.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)
 echo op_error_pct = $&op_error_pct
 
 * Q from .ac

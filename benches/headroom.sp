@@ -52,7 +52,7 @@ foreach drive 5u -5u
   let vt4 = v(vt4)
 
   * find the smallest V_DS margin of the translinear and copy devices
-  foreach device @n.xb.x1.xmu.nsg13_lv_pmos[vds] @n.xb.x1.xml.nsg13_lv_pmos[vds] @n.xb.x1.xmau.nsg13_lv_pmos[vds] @n.xb.x1.xmo1u.nsg13_lv_pmos[vds] @n.xb.x1.xmo2u.nsg13_lv_pmos[vds] @n.xb.x1.xmo1l.nsg13_lv_pmos[vds] @n.xb.x1.xmo2l.nsg13_lv_pmos[vds] @n.xb.x1.xmbu.nsg13_lv_pmos[vds] @n.xb.x1.xmbl.nsg13_lv_pmos[vds] @n.xb.x1.xpqu.nsg13_lv_pmos[vds] @n.xb.x1.xpql.nsg13_lv_pmos[vds] @n.xb.x1.xmg1.nsg13_lv_pmos[vds] @n.xb.x1.xmg2.nsg13_lv_pmos[vds] @n.xb.x2.xmu.nsg13_lv_pmos[vds] @n.xb.x2.xml.nsg13_lv_pmos[vds] @n.xb.x2.xmau.nsg13_lv_pmos[vds] @n.xb.x2.xmo1u.nsg13_lv_pmos[vds] @n.xb.x2.xmo2u.nsg13_lv_pmos[vds] @n.xb.x2.xmo1l.nsg13_lv_pmos[vds] @n.xb.x2.xmo2l.nsg13_lv_pmos[vds] @n.xb.x2.xmbu.nsg13_lv_pmos[vds] @n.xb.x2.xmbl.nsg13_lv_pmos[vds] @n.xb.x2.xpqu.nsg13_lv_pmos[vds] @n.xb.x2.xpql.nsg13_lv_pmos[vds] @n.xb.x2.xmg1.nsg13_lv_pmos[vds] @n.xb.x2.xmg2.nsg13_lv_pmos[vds] @n.xs.xmu.nsg13_lv_pmos[vds] @n.xs.xml.nsg13_lv_pmos[vds] @n.xs.xmc.nsg13_lv_pmos[vds] @n.xo.xmeu.nsg13_lv_pmos[vds] @n.xo.xmel.nsg13_lv_pmos[vds] @n.xb.x1.xnsc.nsg13_lv_nmos[vds] @n.xb.x1.xnrc.nsg13_lv_nmos[vds] @n.xb.x2.xnsc.nsg13_lv_nmos[vds] @n.xb.x2.xnrc.nsg13_lv_nmos[vds] @n.xo.xnlc.nsg13_lv_nmos[vds] @n.xo.xnec.nsg13_lv_nmos[vds]
+  foreach device @n.xb.x1.xmu.nsg13_lv_pmos[vds] @n.xb.x1.xml.nsg13_lv_pmos[vds] @n.xb.x1.xmau.nsg13_lv_pmos[vds] @n.xb.x1.xmo1u.nsg13_lv_pmos[vds] @n.xb.x1.xmo2u.nsg13_lv_pmos[vds] @n.xb.x1.xmo1l.nsg13_lv_pmos[vds] @n.xb.x1.xmo2l.nsg13_lv_pmos[vds] @n.xb.x1.xmbu.nsg13_lv_pmos[vds] @n.xb.x1.xmbl.nsg13_lv_pmos[vds] @n.xb.x1.xpqu.nsg13_lv_pmos[vds] @n.xb.x1.xpql.nsg13_lv_pmos[vds] @n.xb.x1.xmg1.nsg13_lv_pmos[vds] @n.xb.x1.xmg2.nsg13_lv_pmos[vds] @n.xb.x2.xmu.nsg13_lv_pmos[vds] @n.xb.x2.xml.nsg13_lv_pmos[vds] @n.xb.x2.xmau.nsg13_lv_pmos[vds] @n.xb.x2.xmo1u.nsg13_lv_pmos[vds] @n.xb.x2.xmo2u.nsg13_lv_pmos[vds] @n.xb.x2.xmo1l.nsg13_lv_pmos[vds] @n.xb.x2.xmo2l.nsg13_lv_pmos[vds] @n.xb.x2.xmbu.nsg13_lv_pmos[vds] @n.xb.x2.xmbl.nsg13_lv_pmos[vds] @n.xb.x2.xpqu.nsg13_lv_pmos[vds] @n.xb.x2.xpql.nsg13_lv_pmos[vds] @n.xb.x2.xmg1.nsg13_lv_pmos[vds] @n.xb.x2.xmg2.nsg13_lv_pmos[vds] @n.xs.xmu.nsg13_lv_pmos[vds] @n.xs.xml.nsg13_lv_pmos[vds] @n.xs.xmc.nsg13_lv_pmos[vds] @n.xo.xmeu.nsg13_lv_pmos[vds] @n.xo.xmel.nsg13_lv_pmos[vds] @n.xb.x1.xnsc.nsg13_lv_nmos[vds] @n.xb.x1.xnrc.nsg13_lv_nmos[vds] @n.xb.x2.xnsc.nsg13_lv_nmos[vds] @n.xb.x2.xnrc.nsg13_lv_nmos[vds] @n.xo.xnlc.nsg13_hv_nmos[vds] @n.xo.xnec.nsg13_lv_nmos[vds]
     let margin = abs($device) - vt4
     if margin < worst_all
       let worst_all = margin

@@ -106,7 +106,9 @@ FALLBACK = "optran 0 0 0 10u 60m 0"
 
 # A point off the charge balance by the leakage at ff_hot can still be a solution, so such a
 # point is kept only if a transient started from it leaves the state's charge current still.
-OPERATING_POINT = """let op_error_pct = 100*abs(@n.xb.x1.xmbu.nsg13_lv_pmos[ids]/@n.xb.x1.xpqu.nsg13_lv_pmos[ids] - 1)
+OPERATING_POINT = """let charge = @n.xb.x1.xpqu.nsg13_lv_pmos[ide] + @n.xb.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xb.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xb.x1.xsw.nsg13_lv_pmos[ide] + @n.xb.x1.xsxu.nsg13_lv_pmos[ide] + @n.xb.x1.xsxl.nsg13_lv_pmos[ige]
+let loss = -(@n.xb.x1.xmbu.nsg13_lv_pmos[ise] + @n.xb.x1.xmbu.nsg13_lv_pmos[ibe])
+let op_error_pct = 100*abs(loss/charge - 1)
 echo op_error_pct_%(label)s = $&op_error_pct
 let drift_pct = 0
 if op_error_pct >= 2
@@ -362,7 +364,7 @@ xdut VDDA VDDD 0 EN CLAMP MUTE VDDA_OK IIN IOUT ENV_L1 0 0 0 ENV_OUT VDDS channe
 
 # All terminal currents point into the state node. The idle copy MO2U has its drain on VDD and
 # tunnels into the state, so the copies' gate currents count with the IQ copy.
-STATE_BALANCE = """let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+STATE_BALANCE = """let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxl.nsg13_lv_pmos[ige]
 let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
 let op_error_pct = 100*abs(loss/charge - 1)"""
 
@@ -371,17 +373,21 @@ def channel_deck(rest):
     """Whole channel, .ac at Q-min (envelope held) and at Q-max (envelope at rest)."""
     body = f"""{inline(os.path.join(ROOT, 'spice/channel.spice'))}
 .param hold=2u rest={rest:.6f}
+.option abstol=1e-15
 {CHANNEL_FIXTURE}
 .control
 set num_threads=1
 """
-    # Q-min is damped and settles within 2 ms; Q-max needs the 25 ms of ac_qmax.
+    # Q-min is damped and settles within 2 ms; Q-max needs the 25 ms of ac_qmax. Steps of at
+    # most 0.5 us: without the cascode on the last state's upper copy, 1 us steps stopped with
+    # 'timestep too small' at tt. A 20 us supply ramp instead also ran, but left the Q control
+    # short of Q-min after 2 ms (IQ/2 0.82 nA against 1.01 nA).
     for label, hold, settle in (("qmin", "2u", "2m"), ("qmax", "0", "25m")):
         body += f"""
 * sweep from the operating point with the envelope input at {hold}
 alterparam hold={hold}
 reset
-optran 0 0 0 1u {settle} 0
+optran 0 0 0 0.5u {settle} 0
 ac dec 100 100 10k
 
 * judge the point by the net current into the third biquad's first upper state

@@ -23,7 +23,7 @@ setplot previous
 * judge the point by the net current into the third biquad's first upper state
 * The idle copy MO2U has its drain on VDD and tunnels about 7 pA into the state at tt, so the
 * copies' gate currents count with the IQ copy. All terminal currents point into the state node.
-let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxl.nsg13_lv_pmos[ige]
 let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
 let op_error_pct = 100*abs(loss/charge - 1)
 * settle longer where the first point is not a solution
@@ -32,7 +32,7 @@ echo "operating point not settled after 25 ms, second transient of 45 ms"
 optran 0 0 0 1u 45m 0
 noise v(load) isource dec 200 100 10k
 setplot previous
-let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let charge = @n.xdut.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xdut.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxu.nsg13_lv_pmos[ide] + @n.xdut.xsignal.xb3.x1.xsxl.nsg13_lv_pmos[ige]
 let loss = -(@n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xdut.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
 let op_error_pct = 100*abs(loss/charge - 1)
 end

@@ -7,6 +7,9 @@ Ring-down of the whole channel at Q-max, envelope at rest
 * a 20 nA kick, shorter than half a period, excites the four equal pole pairs
 ikick return IIN dc 0 pwl(0 0 1m 0 1.01m 20n 1.2m 20n 1.21m 0)
 
+
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 * Start from a settled point, since the default 10 us fallback stops before the states settle.

@@ -19,6 +19,8 @@ xsignal VDDI 0 IIN IOUT IENV MUTE_A MUTEB_A 0 VDDI I0_1 I0_2 I0_3 I0_4 IZ IB_0 I
 xagc VDDI 0 IENV CLAMP_A CLAMPB_A 0 0 0 0 ENV_OUT IBE ILPF I0C ITH ITAIL IOFS
 + IQ_1 IQ_2 IQ_3 IQ_4 IQ_5 IQ_6 IQ_7 IQ_8 agc
 
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 
@@ -34,14 +36,16 @@ set ac_gain = $&ac_gain_db
 
 * judge the rest point by the net current into the third biquad's first upper state
 * All terminal currents point into the state node, the copies' gate currents included.
-let charge = @n.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide]
+let charge = @n.xsignal.xb3.x1.xpqu.nsg13_lv_pmos[ide] + @n.xsignal.xb3.x1.xmo1u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xmo2u.nsg13_lv_pmos[ige] + @n.xsignal.xb3.x1.xsw.nsg13_lv_pmos[ide] + @n.xsignal.xb3.x1.xsxu.nsg13_lv_pmos[ide] + @n.xsignal.xb3.x1.xsxl.nsg13_lv_pmos[ige]
 let loss = -(@n.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ise] + @n.xsignal.xb3.x1.xmbu.nsg13_lv_pmos[ibe])
 let op_error_pct = 100*abs(loss/charge - 1)
 echo op_error_pct = $&op_error_pct
 
 * the tone from the same rest point, read over its last ten periods
 save i(vsense) i(vdda) @n.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids]
-tran 5u 30m 0 5u
+* steps of at most 2 us, as in tone_qmin: with 5 us the 30 nA tone stopped at 10.9 ms with
+* 'timestep too small' (doc/notes/tone-bench-time-step.md)
+tran 2u 30m 0 2u
 let t1 = 30m - 10/1097
 meas tran out_dc avg i(vsense) from=$&t1 to=30m
 meas tran supply avg i(vdda) from=$&t1 to=30m

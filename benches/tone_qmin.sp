@@ -10,6 +10,9 @@ THD at Q-min for a 1 uA peak tone at the centre frequency
 * The AGC reaches Q-min within about 10 ms of the tone's start and IQ then moves by
 * less than 1% over the measured periods, while the envelope itself still relaxes
 * with its 50 ms corner. Both drifts are printed.
+
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 alter vloadref dc = $&load_shift

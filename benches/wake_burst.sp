@@ -21,6 +21,8 @@ xbuf_mute MUTE hold_drive VDDS 0 sg13g2_buf_1
 vticker tick 0 pulse(0 1 {t_en} 1u 1u 14u 30.517578u 100)
 rticker tick 0 1meg
 
+* Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
+.option abstol=1e-15
 .control
 set num_threads=1
 

@@ -351,14 +351,15 @@ Each case below failed in the first cut or in the revised plan as first written.
        6 to 7. The 25 ms transient for the operating point at ss_cold stops with 'timestep too
        small'.
      - high
-     - None yet. The mode is not traced (doc/notes/channel-operating-point.md).
+     - Not traced. Since the product loss of F27 the ring decays, with Q 6.96 at tt and 7.48
+       at ss_cold (doc/notes/channel-operating-point.md).
      - ``ring_qmax`` (``channel_q_max``), ``ac_qmax`` at ss_cold
    * - F27
-     - State common mode has DC gain 16 at Q-max; unequal halves make output DC (64% of the
+     - State common mode had DC gain 16 at Q-max; unequal halves made output DC (64% of
        fundamental, 3 nA, tt).
      - high
-     - None yet; a loss x_u x_l/30 cut it to 8-11%, but loud tones stop runs where a half
-       cuts off to femtoamps (doc/notes/state-common-mode.md).
+     - Loss x_u x_l/30 in both halves, thick-oxide output mirror, equal copy drains: 4.6%
+       at 3 nA (doc/notes/state-common-mode.md).
      - ``tone_qmax``
    * - F28
      - The .ac and .noise points came from a 25 ms transient in 1 us steps, unsettled in the

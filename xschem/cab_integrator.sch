@@ -104,19 +104,19 @@ C {lab_pin.sym} 2180 300 0 0 {name=p68 sig_type=std_logic lab=IQU}
 C {lab_pin.sym} 2220 270 0 1 {name=p69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 300 0 1 {name=p70 sig_type=std_logic lab=VDD}
 T {IQ line diode, each of two cells takes half} 2240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=PQU l=32u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=PQU l=32u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=p71 sig_type=std_logic lab=GU}
 C {lab_pin.sym} 2580 300 0 0 {name=p72 sig_type=std_logic lab=IQU}
 C {lab_pin.sym} 2620 270 0 1 {name=p73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 300 0 1 {name=p74 sig_type=std_logic lab=VDD}
-T {loss IQ/2 a half; 5% extra covers the divider lag at Q-min} 2640 340 0 0 0.2 0.2 {}
+T {loss IQ/2 a half; 12% extra covers the divider lag at Q-min and keeps ss_cold Q-max below 10} 2640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 300 0 0 {name=PQDL l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 330 0 1 {name=p75 sig_type=std_logic lab=IQL}
 C {lab_pin.sym} 2980 300 0 0 {name=p76 sig_type=std_logic lab=IQL}
 C {lab_pin.sym} 3020 270 0 1 {name=p77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020 300 0 1 {name=p78 sig_type=std_logic lab=VDD}
 T {IQ line diode} 3040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=PQL l=32u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=PQL l=32u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 1 {name=p79 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 180 500 0 0 {name=p80 sig_type=std_logic lab=IQL}
 C {lab_pin.sym} 220 470 0 1 {name=p81 sig_type=std_logic lab=VDD}
@@ -344,3 +344,15 @@ C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CWV model=cparasitic C=5f spicepr
 C {lab_pin.sym} 200 1470 0 1 {name=p223 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 200 1530 0 1 {name=p224 sig_type=std_logic lab=VSS}
 T {estimated wire load} 240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=SXU l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=p225 sig_type=std_logic lab=GU}
+C {lab_pin.sym} 580 1500 0 0 {name=p226 sig_type=std_logic lab=GL}
+C {lab_pin.sym} 620 1470 0 1 {name=p227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1500 0 1 {name=p228 sig_type=std_logic lab=VDD}
+T {one finger of a state device: x_l/30 into the upper state, a loss x_u x_l/30 equal in both halves} 640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=SXL l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 1 {name=p229 sig_type=std_logic lab=GL}
+C {lab_pin.sym} 980 1500 0 0 {name=p230 sig_type=std_logic lab=GU}
+C {lab_pin.sym} 1020 1470 0 1 {name=p231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1500 0 1 {name=p232 sig_type=std_logic lab=VDD}
+T {as SXU the other way round: the state common mode decays, the difference does not see it} 1040 1540 0 0 0.2 0.2 {}

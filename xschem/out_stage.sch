@@ -15,18 +15,18 @@ C {iopin.sym} -300 240 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=IENV}
 C {ipin.sym} -300 320 0 0 {name=p8 lab=MUTE}
 C {ipin.sym} -300 360 0 0 {name=p9 lab=MUTEB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=NLD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=NLD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=p10 sig_type=std_logic lab=INL}
 C {lab_pin.sym} 180 100 0 0 {name=p11 sig_type=std_logic lab=INL}
 C {lab_pin.sym} 220 130 0 1 {name=p12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=p13 sig_type=std_logic lab=VSS}
-T {W/L 2 keeps 0.3 V compliance at 2 uA} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=NLC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide: V_GS 0.27 to 0.82 V from 1 nA to 1.5 uA keeps the diode saturated like its copy (lv 4/2 copied 1.18 to 4.9 times at 6.5 nA)} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=NLC l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=p14 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 580 100 0 0 {name=p15 sig_type=std_logic lab=INL}
 C {lab_pin.sym} 620 130 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=p17 sig_type=std_logic lab=VSS}
-T {pulls the lower state from IOUT} 640 140 0 0 0.2 0.2 {}
+T {pulls the lower state from IOUT, within 2.5% of NLD for IOUT at 0.3 to 0.9 V} 640 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=SUO l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 130 0 1 {name=p18 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 980 100 0 0 {name=p19 sig_type=std_logic lab=MUTE}

@@ -14,7 +14,7 @@ This hard macro is one analysis channel of a biomimetic filterbank for a fully i
   bias core (drawn): PTAT reference with start-up and VDDA_OK ──► mirror bank ──► I0, IZ, I_B, Itail, offset, envelope biases (sunk)
 ```
 
-Each integrator state is a class-AB pair of positive currents whose only loss is IQ/2 a half, so a biquad's damping is one ratio of mirror currents and no state current is cancelled by another one. Every nanoamp bias line is a current that the bias core or the Q control sinks from a pMOS diode in its consumer, because an lv nMOS diode cannot hold 4 VT at a nanoamp at the fast corner and 70 C. The Q control follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β close to 1 at the typical corner, and lower (a flatter law) at the fast corner and 70 °C. The threshold Ith subtracts from the envelope, so it enters the law with a negative sign, and the law clips at zero, which holds the channel at Q-max at rest.
+Each integrator state is a class-AB pair of positive currents that loses IQ/2 a half, so a biquad's damping is one ratio of mirror currents and no state current is cancelled by another one. Each half also loses x_u x_l/30, the same in both halves, which damps only the common mode of the pair, so that the common mode no longer follows the rectified signal with a gain of 16 at Q-max (doc/notes/state-common-mode.md). Every nanoamp bias line is a current that the bias core or the Q control sinks from a pMOS diode in its consumer, because an lv nMOS diode cannot hold 4 VT at a nanoamp at the fast corner and 70 C. The Q control follows IQ = I0/8 + (7/8) I0 (1 + tanh[β ln((ICP − Ith)/I0control)])/2 with β close to 1 at the typical corner, and lower (a flatter law) at the fast corner and 70 °C. The threshold Ith subtracts from the envelope, so it enters the law with a negative sign, and the law clips at zero, which holds the channel at Q-max at rest.
 
 ## Results
 
@@ -52,13 +52,12 @@ The input-referred noise is an estimate from `.noise`, because ngspice has no pe
 
 The bias core is drawn and signed off on its own, and every channel bench simulates its extracted netlist. The whole channel now has an operating point that is a solution at every corner with 10 pF state capacitors (and at tt and ff_hot with 8.6 pF), judged by the net current into one state node. The benches at rest and at Q-max reach it by Newton iteration from a stored rest point, and at ff_hot, where Newton iteration fails, by a 25 ms transient in 1 us steps (doc/notes/channel-operating-point.md, doc/notes/ci-time.md). The sequencer's flow, the behavioural model and all four planted faults are built, and the faults are caught. What is not met stands in `signoff/pending`:
 
-- At Q-max the output carries a DC as large as its fundamental for tones from 0.3 nA up, and at 3 and 30 nA the gain at the tone is 10 and 26 dB below the .ac gain at tt (signoff sim on the deck and schematic netlists of 2342868), because the common mode of every state follows the rectified signal with a DC gain of 16 and the unequal paths of the two halves turn it into output DC (`tone_qmax`, doc/notes/state-common-mode.md).
-- At ss_cold the whole channel rings at rest with a growing amplitude (922 Hz), although each biquad's .ac Q is 6 to 7. The transients there stop with 'timestep too small', so most channel rows have no value at ss_cold. At tt the ring decays slowly (Q near 24).
-- The centre frequency is 810.8 Hz at ss_cold with 10 pF state capacitors. Smaller capacitors centre it but raise Q-min at ss_cold (doc/notes/centre-frequency-centring.md).
-- THD at the 1 uA tone at Q-min is 8.8% at tt. A biquad into its real load (the interstage cascode and the next biquad) makes four to five times the distortion that it makes into a fixed sink, mostly second harmonic (doc/notes/output-stage-distortion.md).
-- At ff_hot one biquad's Q-max is 3.61 on the schematic, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 66.1 dB for the same reason (both from the local CI run of 5dbc6cb).
+- At Q-min the output of the 1 uA tone carries a DC of 18.9% of its fundamental at tt (25.6% at ss_cold, 54.3% at ff_hot), because the common mode of each state still follows the rectified signal, with a DC gain of 2 there, and the unequal paths of the two halves turn part of it into output DC. At Q-max the product loss holds that DC within 5% at 0.3 and 3 nA at tt, and at a 30 nA tone, which drives the output to 3.6 uA, it is 27.9% (`tone_qmax`, doc/notes/state-common-mode.md).
+- The whole channel's ring at rest decays with Q 6.96 at tt and 7.48 at ss_cold, where it grew before the product loss (ring_qmax). At ss_cold its peak sits at 849 Hz, so the tone rows at 1097 Hz meet a gain of about 15 dB there, and several channel transients still stop with 'timestep too small' at the Norton servo's sense node (wake_enable 0.2 ms after EN, the loud wake burst at 43 ms).
+- THD at the 1 uA tone at Q-min is 10.3% at ff_hot (1.33% at tt). A biquad into its real load (the interstage cascode and the next biquad) makes four to five times the distortion that it makes into a fixed sink, mostly second harmonic (doc/notes/output-stage-distortion.md).
+- At ff_hot one biquad's Q-max is 2.82 on the schematic, because the splitter halves rest at the wide devices' leakage floor (doc/notes/filter-ff-hot-floor.md). The model's dynamic range there is 75.7 dB for the same reason.
 - The headroom of the filter misses at every corner, and that of the AGC at ss_cold and ff_hot (doc/notes/agc-headroom.md).
-- The IQ lines settle in 1.13 ms at tt after enable and 1.46 ms at ss_cold after a supply ramp, so both wake rows miss.
+- The IQ lines settle in 1.14 ms at tt after enable and 1.49 ms at ss_cold after a supply ramp, so both wake rows miss.
 - CI's run of 0169a53 took 5621 s, and its runs of 117636c and 65596a6 did not finish within CI's 7200 s, against the 30-minute aim. Stored rest points for the Q-max benches and a deck of its own for the filter's mismatch samples took a whole `.ci/run` here from 9426 s (0a2c33d) to 6063 s (5dbc6cb), its channel spec check from 8200 s to 4890 s; CI's run of 45190ea took 6247 s (doc/notes/ci-time.md).
 
 `make points` settles the whole channel, the Q-max tone circuit and one biquad from ngspice's default start over 45 ms at each corner, and stores the Newton solution from there in `benches/points/` for `benches/settled.py`; it must run again after a change of the circuit, or those benches fall back to their slow start. `make crossings` runs each block's shortest bench at the four crossings of process, supply, temperature and passives, outside CI, and records every figure in `doc/crossings.md`.

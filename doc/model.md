@@ -49,7 +49,7 @@ Each parameter is taken by `benches/model.py` from its own decks, which include 
 | Envelope curve, Q law, time constant | rectifier, envelope lowpass and Q control | DC sweeps and .ac |
 | Transistor peak gain at Q-min and Q-max | the whole channel, envelope held by 2 uA into ENV_L1 or at rest | .ac from its operating point |
 
-Every filter deck prints the ratio of the first upper state's charge current to its loss current, because ngspice returns a transient fallback point without a warning. A point more than 2% off is kept only when a 1 ms transient started from it moves that charge current by less than 0.01%, which a true solution does and a fallback point does not. At ff_hot the biquad's Q-min point is 3.4% off the balance by the leakage at 70 °C, and Newton iteration and a 150 ms transient give the same point, so it is a solution. The bench stops with an error on any other point.
+Every filter deck prints how far the first upper state is off its charge balance (the currents of every device that feeds the state node against the current of its loss device), because ngspice returns a transient fallback point without a warning. A point more than 2% off is kept only when a 1 ms transient started from it moves that charge current by less than 0.01%, which a true solution does and a fallback point does not. At ff_hot the biquad's Q-min point is 3.4% off the balance by the leakage at 70 °C, and Newton iteration and a 150 ms transient give the same point, so it is a solution. The bench stops with an error on any other point.
 
 The whole channel's .ac is compared only when its op_error_pct is below 2%. Otherwise model.gain_error_db is not printed, and the rows that read it are not measured. The whole channel's input is returned to the rest voltage of the input pin that the block deck finds, in place of the transistor benches' 10 ms servo, which is still moving at the end of a short fallback transient.
 

@@ -19,7 +19,7 @@ Scratch decks at tt, each with a plain `op`, located the failure:
 Raising IQ to Q = 1 does not help, nor do gminsteps, srcsteps, itl1, gmin, rshunt or abstol down to 1e-15. The cascade of two integrators converges directly when Newton starts from a nodeset taken from a settled 60 ms transient of the same deck, and it also converges after dynamic gmin stepping with a nodeset on the first integrator's two state nodes alone. So there is no missing DC path or second state. Newton's first step from the default start leaves the basin of a translinear loop of wide devices running at nanoamps. The kit resistor's vmax warning in the bias reference is a symptom of that divergence, not its cause. Nodesets from a transient that was only 10 ms long did not make the whole channel converge. From a transient of 45 ms they do at tt and ss_cold, but not at ff_hot (doc/notes/ci-time.md).
 
 ## The measure
-The first op_error_pct compared only the channel currents of the IQ copy (PQU) and of the loss device (MBU). At a Newton solution of the two-integrator cascade it read 0.37% with the first integrator's spare copies on a 0.9 V sink, and 5.63% with their drains on VDD, as X1U and X1L are in the signal path. A spare copy with its drain on VDD and its gate on the state tunnels 7.5 pA into the state through both overlaps (PSP terminal current ige), against 132 pA of IQ copy. A whole-channel transient at tt settled to the same 5.6% and stayed there from 30 to 40 ms, so no fallback length could have passed the old measure. The benches now take the terminal currents of every device on the state node (the IQ copy's drain, both copies' gates, the clamp switch and the loss device's source and bulk). These close KCL to 0.04 pA at the Newton solution of the cascade.
+The first op_error_pct compared only the channel currents of the IQ copy (PQU) and of the loss device (MBU). At a Newton solution of the two-integrator cascade it read 0.37% with the first integrator's spare copies on a 0.9 V sink, and 5.63% with their drains on VDD, as X1U and X1L are in the signal path. A spare copy with its drain on VDD and its gate on the state tunnels 7.5 pA into the state through both overlaps (PSP terminal current ige), against 132 pA of IQ copy. A whole-channel transient at tt settled to the same 5.6% and stayed there from 30 to 40 ms, so no fallback length could have passed the old measure. The benches now take the terminal currents of every device on the state node (the IQ copy's drain, both copies' gates, the clamp switch, the product-loss source SXU's drain and SXL's gate, and the loss device's source and bulk). These close KCL to 0.04 pA at the Newton solution of the cascade.
 
 Note that the spare copies feed this current into every state whose copy drains sit on VDD, at both halves. It is a common-mode offset of about 5% of IQ/2 at Q-max, not a state-proportional loss.
 

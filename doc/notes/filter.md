@@ -8,11 +8,12 @@ Each `cab_integrator` re-splits its differential input. Pushed currents into INA
 
 The INB pin is the source of the common-gate pMOS MCI, whose gate VBC sits two IB diode drops (PC1, PC2) below VDD, and the mirror diode NSK takes its current from MCI's drain. The pin therefore rests within about 0.3 V of the state gates of the copies that feed it, which keeps their gate-drain tunnelling far below IQ/2.
 
-Each half holds its state on a 10 pF cmim capacitor at the gate of its state copies (GU, GL). The lower half draws I0 I_u/x_l from GL through MBL, whose gate sits one I0 drop (MDL) below the splitter gate XG. The upper half draws I0 I_l/x_u from GU through MBU, whose gate sits one I0 drop (MDU) below the gate of MAU, a diode that carries the lower splitter current through the cascoded nMOS mirror NRK to NRC. Each half receives IQ/2 from its own line (PQU, PQL), because two cells share each line, so
+Each half holds its state on a 10 pF cmim capacitor at the gate of its state copies (GU, GL). The lower half draws I0 I_u/x_l from GL through MBL, whose gate sits one I0 drop (MDL) below the splitter gate XG. The upper half draws I0 I_l/x_u from GU through MBU, whose gate sits one I0 drop (MDU) below the gate of MAU, a diode that carries the lower splitter current through the cascoded nMOS mirror NRK to NRC. Each half receives IQ/2 from its own line (PQU, PQL), because two cells share each line. Each half also receives one thirtieth of the opposite state from a single finger of the state device with its gate on the other state node (SXU from GL into GU, SXL from GU into GL), so
 
-C n VT dx/dt = I0 d - (IQ/2) x
+C n VT dx_u/dt = I0 d_u - (IQ/2) x_u - x_u x_l/30
+C n VT dx_l/dt = I0 d_l - (IQ/2) x_l - x_u x_l/30
 
-holds for each state with d the re-split input. Nothing that is proportional to a state is cancelled by another current, so the damping is a ratio of mirror currents and a mismatch moves it by the mismatch of that ratio. The copies OU1, OU2, OL1 and OL2 feed the other integrators.
+hold with d_u and d_l the re-split input halves. The product term is the same in both equations, so it cancels from the difference x_u - x_l, which alone carries the signal, and only damps the common mode (doc/notes/state-common-mode.md). Without it the common mode follows the rectified signal with a DC gain of 2 I0/IQ, 16 at Q-max, and the unequal paths of the halves turn it into output DC. Nothing that is proportional to a state is cancelled by another current, so the damping is a ratio of mirror currents and a mismatch moves it by the mismatch of that ratio. The copies OU1, OU2, OL1 and OL2 feed the other integrators.
 
 While CLAMPB is low, SW joins GU and GL, which holds the state at balance (x_u = x_l) while the common mode settles. The sequencer holds CLAMP high through the count, so every state leaves the count from balance.
 
@@ -20,9 +21,9 @@ While CLAMPB is low, SW joins GU and GL, which holds the state at balance (x_u =
 
 In `biquad_lp` both integrators lose IQ/2 a half. With a = IQ/(2 I0) the pole pair has w0 = (I0/n C VT) sqrt(1 + a^2) and Q = sqrt(1 + a^2)/(2a), so Q = 8.03 at IQ = I0/8 and Q = 1.12 at IQ = I0. The first integrator takes the input pair and the opposite halves of the second state, the second takes the first state. In `biquad_bp` the cell `pair_scaler` adds one tenth of the second state to the output pair, which places the zero at w0/10. The IZ line only loads a diode there.
 
-Each biquad's upper output reaches the next INA pin (or the output stage's diode) through a pMOS cascode in the signal path, whose gate sits on the next stage's IB pin. Without it, the next pin's swing reaches the state gate through the copy's gate-drain capacitance and tunnelling and cancels the damping of the chain (doc/notes/interstage-feedback.md).
+Each of the first three biquads' upper outputs reaches the next INA pin through a pMOS cascode in the signal path, whose gate sits on the next stage's IB pin. Without it, the next pin's swing reaches the state gate through the copy's gate-drain capacitance and tunnelling and cancels the damping of the chain (doc/notes/interstage-feedback.md). The last biquad's two copies reach the output stage without cascodes, the upper one into the mirror diode NLD and the lower one into IOUT, so that both sit 0.3 V to 0.8 V above VSS and copy alike. A 60/0.5 copy with 0.13 V and 0.63 V across it differs by about 5% at 1.5 uA, so a cascode on the upper copy alone turned the state common mode into output DC, and a cascode on both lowered the last biquad's Q-max from 7.95 to 7.66 at tt (doc/notes/state-common-mode.md).
 
-The input splitter (`gms_split`) inverts the signal, and `out_stage` is connected with its halves swapped, so IOUT follows IIN. While MUTE_A is high, the input splitter dumps both of its outputs to VSS and IOUT is disconnected.
+The input splitter (`gms_split`) inverts the signal, and `out_stage` is connected with its halves swapped, so IOUT follows IIN. The output stage takes the lower half out of IOUT through a thick-oxide nMOS mirror (sg13_hv_nmos 4/4, NLD and NLC). Its diode sits at 0.27 V to 0.82 V from 1 nA to 1.5 uA over the corners, so it is saturated like its copy, and the pair copies within 2.5% for IOUT from 0.3 V to 0.9 V. The thin-oxide 4/2 pair it replaced had its diode at 14 mV to 143 mV at 6.5 nA and copied 1.18 to 4.9 times that current (scratch deck of the pair alone, copy drain at 0.3 V to 0.9 V). While MUTE_A is high, the input splitter dumps both of its outputs to VSS and IOUT is disconnected.
 
 ## Interface
 
