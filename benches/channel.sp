@@ -26,7 +26,10 @@ ato_logic [CLK RST_N EN VDDA_OK] [clk_d rst_d en_d ok_d] to_logic
 asequencer [clk_d rst_d en_d ok_d] [clamp_d mute_d ready_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_sequencer.vvp"]
 ato_analog [clamp_d mute_d ready_d] [clamp_bridge mute_bridge ready_bridge] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+* The bridge's 2 ns edges stand for the sequencer's own output stage; the kit buffers
+* below make the pins' edges. With 200 ps here the release stopped with 'timestep too
+* small' at tt once the gmin option was 1e-14 (doc/notes/agc-gain-agreement.md).
+.model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
 
 * drive the analog pins and READY through kit buffers on the sequencer rail
 xbuf_clamp CLAMP clamp_bridge VDDS 0 sg13g2_buf_1
@@ -35,14 +38,20 @@ xbuf_ready READY ready_bridge VDDS 0 sg13g2_buf_1
 
 
 * Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
-.option abstol=1e-15
+* The operating point goes through a failed gmin stepping to ngspice's transient op, and
+* the run keeps the stepping's conductance, the gmin option, on every node: the default
+* 1 pS moved the envelope lowpass's 24 pA reference branch and the settled gain by 1.4 dB
+* (doc/notes/agc-gain-agreement.md).
+.option abstol=1e-15 gmin=1e-14
 .control
 set num_threads=1
 
-* wake up with the tone present and run 70 ms past the release
+* wake up with the tone present and run 140.8 ms past the release: the 10 nA onset at
+* Q-max overshoots the Q control, and the gain is within 0.1 dB of its settled value only
+* about 100 ms after the release (doc/notes/agc-gain-agreement.md)
 save v(ready) v(mute) v(clamp) v(drive) v(EN) i(vsense) @n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids]
 save @n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids]
-tran 10u 110m 0 10u
+tran 10u 180m 0 10u
 
 * clamp and mute releases against the enable edge, in clock periods
 let half = 0.5 * v(drive)[0]

@@ -5,10 +5,12 @@ Compression from a 10 nA to a 1 uA peak tone at the centre frequency
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls.spice
 
-* One run from the channel at rest: the 10 nA tone for 77 periods (70.19 ms), then a second
+* One run from the channel at rest: the 10 nA tone for 110 periods (100.27 ms), then a second
 * source in phase with it lifts the tone to 1 uA for 44 periods (40.11 ms), so the high tone
-* starts from the state that the low tone leaves.
-istep return IIN sin(0 {high_amp - tone_amp} {tone_freq} {77/tone_freq})
+* starts from the state that the low tone leaves. The low tone's onset meets the channel at
+* Q-max and overshoots the Q control; its gain is within 0.1 dB of the settled value only
+* after about 90 ms (doc/notes/agc-gain-agreement.md).
+istep return IIN sin(0 {high_amp - tone_amp} {tone_freq} {110/tone_freq})
 
 * The rest point comes from benches/settled.py: Newton iteration from the stored rest point of
 * the channel, which is a solution with the Norton return at the pin's own level. An envelope
@@ -18,12 +20,14 @@ istep return IIN sin(0 {high_amp - tone_amp} {tone_freq} {77/tone_freq})
 
 
 * Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
-.option abstol=1e-15
+* gmin as in the channel bench, whose gain at 10 nA is compared with this one
+* (doc/notes/agc-gain-agreement.md).
+.option abstol=1e-15 gmin=1e-14
 .control
 set num_threads=1
 save i(vsense) @n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids] @n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids]
 save v(xdut.vddi) v(xdut.xagc.xlowpass.env_cap)
-tran 5u 110.3m 0 5u
+tran 5u 140.4m 0 5u
 let iq = abs(@n.xdut.xagc.xcontrol.xmiq_1.nsg13_lv_nmos[ids])
 let envelope = abs(@n.xdut.xagc.xlowpass.xmlog_out.nsg13_lv_pmos[ids])
 let drop = v(xdut.vddi) - v(xdut.xagc.xlowpass.env_cap)

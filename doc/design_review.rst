@@ -211,8 +211,8 @@ Each case below failed in the first cut or in the revised plan as first written.
      - The compression bench read its 10 nA tone 30 ms after the start, during the recovery
        from the attack.
      - medium
-     - The low tone runs at least 60 ms and the channel bench reads at least 60 ms after
-       release.
+     - The low tone runs 100 ms and the channel bench reads 141 ms after release, both
+       with gmin 1e-14 (doc/notes/agc-gain-agreement.md).
      - ``compression_gain_10na`` against ``channel`` at tt, envelope drift rows
    * - F8
      - The stimulator-input mirror held IOUT at 0.17 V, below the 0.3 V compliance.

@@ -69,9 +69,9 @@ Below the threshold the loop is open, so a quiet tone lifts the envelope with th
 | agc_idle | The three cells on two supplies, 20 ms at rest | detector_na, control_na, total_na |
 | agc_follower_loop | Loop gain of the MLOG_REF follower loop on a replica biased from the cell | follower_dc_gain_db, follower_crossover_hz, follower_phase_margin_deg |
 | agc_step | Whole channel, analog controls released, a tone of tone_amp (0.4 nA, and 1 nA for a second row) for 44 periods from an envelope near its settled value, then nine times more tone in phase, 110 ms in all | overshoot_pct, pre_step_drift_pct, change_over_i0, envelope_drift_pct |
-| compression | Whole channel, one run from the stored rest point: a 10 nA tone for 77 periods (70.19 ms), then a tone of 1 uA in phase for 44 periods, each read over its last ten periods | out_low_na, gain_low_db, out_high_na, ratio, envelope_drift_low_pct, envelope_drift_high_pct |
+| compression | Whole channel, one run from the stored rest point: a 10 nA tone for 110 periods (100.27 ms), then a tone of 1 uA in phase for 44 periods, each read over its last ten periods | out_low_na, gain_low_db, out_high_na, ratio, envelope_drift_low_pct, envelope_drift_high_pct |
 | wake_burst | Whole channel, EN rises with a 10 nA (or 1 uA) tone present, CLAMP and MUTE held for 1282 periods through kit buffers, 62 ms after the release | release_ms, release_peak_na, settled_peak_na, burst_ratio, envelope_drift_pct |
-| channel | Whole channel with the sequencer in d_cosim, a 10 nA tone, 60 ms after the release | gain_db, output_na, release_periods, release_peak_na, settled_peak_na, envelope_drift_pct |
+| channel | Whole channel with the sequencer in d_cosim, a 10 nA tone, read over the ten periods ending 140.8 ms after the release | gain_db, output_na, release_periods, release_peak_na, settled_peak_na, envelope_drift_pct |
 
 The block testbenches (agc_law to agc_follower_loop) sink the bias lines with ideal sources at their typical values (I0 = 2.25 nA), load every IQ line with a 2/32 pMOS diode to the supply, as a biquad does, and load ENV_OUT with a neighbour-like diode. agc_follower_loop repeats the devices of the loop because the loop cannot be opened inside env_lpf, so keep its sizes equal to those in the schematic. The step measurement fails when IQ drifts by more than 1% over the ten periods before the step, or when the settled change is below 5% of I0, which the deck reads as the sum of the ITAIL and IOFS line currents. Every block testbench sets abstol and gmin to 1e-14, because the ngspice defaults shift the picoamp currents on the envelope capacitor by several picoamps. Tighter values of 1e-15 stop agc_clamp at tt.
 
