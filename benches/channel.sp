@@ -39,8 +39,9 @@ xbuf_ready READY ready_bridge VDDS 0 sg13g2_buf_1
 
 * Resolve femtoamps: a cut-off half of a class-AB state falls far below the default 1 pA.
 * The operating point goes through a failed gmin stepping to ngspice's transient op, and
-* the run keeps the stepping's conductance, the gmin option, on every node: the default
-* 1 pS moved the envelope lowpass's 24 pA reference branch and the settled gain by 1.4 dB
+* the run behaves as if the stepping's conductance, the gmin option, stays on every node:
+* the default 1 pS moved the envelope lowpass's 24 pA reference branch and the settled
+* gain by 1.4 dB
 * (doc/notes/agc-gain-agreement.md).
 .option abstol=1e-15 gmin=1e-14
 .control

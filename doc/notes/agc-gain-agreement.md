@@ -18,7 +18,7 @@ Settled, the two benches still differed by 1.36 dB (29.34 against 30.70 dB), wit
 
 The channel bench finds its operating point the default way: Newton iteration, gmin stepping and source stepping fail, and ngspice's transient operating point succeeds. The run then behaves as if the diagonal conductance of the failed gmin stepping, the gmin option's default of 1 pS, stays on every node. The compression bench takes its point by Newton iteration alone from the stored rest point (benches/settled.py), with no gmin stepping. At the envelope lowpass's 24 pA reference current, 1 pS at a node near 0.8 V is about 3% of that current, and the loop gain of about 10 at this tone turns it into the 7% of IQ seen.
 
-A channel bench whose operating point skips the three steps (`optran 0 0 0 100n 10u 0`) stopped with 'timestep too small' at the release at tt, ngspice naming the Norton return. With the gmin option at 1e-14, which the Q control's block benches already use, the stepping conductance and the device-level one are both 100 times smaller, but the release again stopped at tt in the same way. With 1e-13 the tt run read 30.56 dB against 30.68 dB in compression, a tenth of the 1.36 dB, and the ff_hot run stopped at the release instead. The release converged at every corner once the sequencer's output bridge had 2 ns edges in place of 200 ps; the kit buffers still make the edges at the pins. One tt run each with 1 TOhm from CLAMP, MUTE, READY and VDDS to ground, or with both changes, also converged; 1 TOhm from the input network's nodes alone did not.
+A channel bench whose operating point skips the three steps (`optran 0 0 0 100n 10u 0`) stopped with 'timestep too small' at the release at tt, ngspice naming the Norton return. With the gmin option at 1e-14, which the Q control's block benches already use, the stepping conductance and the device-level one are both 100 times smaller, but the release again stopped at tt in the same way. With 1e-13 the tt run read 30.56 dB against 30.68 dB in compression, a tenth of the 1.36 dB, and the ff_hot run stopped at the release instead. The release converged at every corner once the sequencer's output bridge had 2 ns edges in place of 200 ps; the kit buffers still make the edges at the pins. One tt run with 1 TOhm from CLAMP, MUTE, READY and VDDS to ground also converged, and so did one with those, the 2 ns bridge and 1 TOhm from the input network's nodes together; 1 TOhm from the input network's nodes alone did not.
 
 ## Repair
 
